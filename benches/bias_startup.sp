@@ -1,0 +1,37 @@
+* bias start-up after a supply ramp from 0 V
+
+.param ramp_us=1
+
+* supply ramp
+Vramp supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+Rsupply supply vdd 10
+Vcell vdd vdd_cell 0
+
+Xdut vdd_cell 0 ibota vcmi bias
+
+* OTA reference diode and the integrator inputs on VCMI
+XMload load load vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+Vsense load ibota 0
+XCload vcmi 0 cap_cmim w=36u l=36u m=1
+
+.save i(vsense) i(vcell) v(vcmi)
+
+* A 1 ms ramp needs no fine steps, so the step limit follows the ramp.
+.tran {ramp_us*1n} {ramp_us*1u+40u} 0 {max(20n, ramp_us*5n)}
+
+.csparam settled={ramp_us*1u+20u}
+.csparam supply_v={vdd}
+
+.control
+run
+meas tran iref_a find i(vsense) at=$&settled
+meas tran icell_a find i(vcell) at=$&settled
+meas tran vcmi_at find v(vcmi) at=$&settled
+let iref_ua = iref_a*1e6
+let power_uw = supply_v*(icell_a + iref_a)*1e6
+echo "iref_ua = $&iref_ua"
+echo "vcmi_v = $&vcmi_at"
+echo "power_uw = $&power_uw"
+.endc
+
+.end

@@ -1,0 +1,42 @@
+* Channel testbench fixture: supply ramp, chip reference, clock, reset and sensor
+.include $ROOT/spice/channel.spice
+
+* phase 0 of the first conversion starts at t0, two CLKO edges after the reset release
+.param tphase=406.9n tramp=2u tclk=1u nreset=30
+.param t0={tclk + (nreset + 2)*tphase}
+.param vcm={vdd/2}
+
+* supply and chip reference, ramped together
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vrefp refp_s 0 pwl(0 0 {tramp} {vcm + 0.25})
+Vrefn refn_s 0 pwl(0 0 {tramp} {vcm - 0.25})
+Vcm cm_s 0 pwl(0 0 {tramp} {vcm})
+Rrefp refp_s vrefp 100
+Rrefn refn_s vrefn 100
+Rcm cm_s vcm 100
+Crefp vrefp 0 10p
+Crefn vrefn 0 10p
+Ccm vcm 0 10p
+
+* clock and reset
+Vclk clk_s 0 pulse(0 {vdd} {tclk} 2n 2n {tphase - 2n} {2*tphase})
+Rclk clk_s clk 200
+Vrst rst_n 0 pwl(0 0 {tclk + nreset*tphase + 50n} 0 {tclk + nreset*tphase + 52n} {vdd})
+
+* sensor: each side through 20k with 2p to ground, driven from inp_s and inn_s
+Rinp inp_s inp 20k
+Rinn inn_s inn 20k
+Cinp inp 0 2p
+Cinn inn 0 2p
+
+Xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n valid
++ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 channel
+
+* code word read-out, an unsigned value in volts
+Bword word 0 v=(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
++ + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9) + 1024*v(code10) + 2048*v(code11))/{vdd}
+
+* step control for the whole channel (see doc/design_notes.rst)
+.option reltol=1e-3 chgtol=1e-13 trtol=10
+.csparam vdd_c={vdd}
+.csparam vcm_c={vcm}

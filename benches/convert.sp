@@ -1,0 +1,25 @@
+* convert: one conversion at the typical corner after a supply ramp
+.include $ROOT/benches/channel_fixture.spice
+
+.param vin=0.2
+.param tstop={t0 + 50*tphase}
+
+Vinp inp_s 0 pwl(0 0 {tramp} {vcm + vin/2})
+Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin/2})
+.save v(valid) v(word)
+.tran 5n {tstop} 0 20n
+
+.meas tran word1 find v(word) at={t0 + 49*tphase}
+.meas tran valid1 find v(valid) at={t0 + 49*tphase}
+.csparam vin_c={vin}
+
+.control
+run
+let code = word1 - 4096*(word1 gt 2047.5)
+let valid = valid1/vdd_c
+echo "input_v = $&vin_c"
+echo "code = $&code"
+echo "valid = $&valid"
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,158 @@
+#!/usr/bin/env tclsh
+# Integrator loop gains in the counting phase, differential and common mode
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib measure.tcl]
+source [file join $here .. lib sim.tcl]
+source [file join $here .. lib loop.tcl]
+
+set dir $env(SIGNOFF_DIR)
+set handle [open $env(SIGNOFF_NETLIST)]
+set cells [read $handle]
+close $handle
+sim::write [file join $dir loop_cells.spice] [loop::break_netlist $cells]
+
+set fixture {
+.include "HEADER"
+.include "loop_cells.spice"
+.param acp=0 acn=0 acc=0
+.param tphase=406.9n vcm={vdd/2}
+
+Rrefp refp_s vrefp 100
+Rrefn refn_s vrefn 100
+Rcm cm_s vcm 100
+Crefp vrefp 0 10p
+Crefn vrefn 0 10p
+Ccm vcm 0 10p
+Xbias vdd 0 ibota vcmi bias
+Rclk clk_s clk 200
+Xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb stb clko vdd 0 clockgen
+Rres res_s res 1k
+Rcnt cnt_s cnt 1k
+Vdh dh 0 0
+Vdlb dlb 0 0
+Rinp inp_s inp 20k
+Rinn inn_s inn 20k
+Cinp inp 0 2p
+Cinn inn 0 2p
+Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibota outp outn p1 p1b p2 p2b p1e p1eb p2e p2eb
++ res cnt 0 0 dh dhb dl dlb integrator_core
+Xhigh vdd 0 outp outn vrefp vrefn stb qh qhb comparator
+Xlow vdd 0 outp outn vrefn vrefp stb ql qlb comparator
+Cqh qh 0 20f
+Cql ql 0 20f
+}
+set fixture [string map [list HEADER $env(SIGNOFF_HEADER)] $fixture]
+
+# Clocked settling: two reset phases, then counting at zero input, ending late in P1
+set settle "* int_loop settling of the CMFB and the floating nodes
+$fixture
+.param tramp=1u tclk=2u
+.param tres={tclk + 20*tphase} tcount={tres + 2*tphase} tstop={tcount + 41*tphase - 20n}
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vrefp refp_s 0 pwl(0 0 {tramp} {vcm + 0.25})
+Vrefn refn_s 0 pwl(0 0 {tramp} {vcm - 0.25})
+Vcm cm_s 0 pwl(0 0 {tramp} {vcm})
+Vclk clk_s 0 pulse(0 {vdd} {tclk} 2n 2n {tphase - 2n} {2*tphase})
+Vres res_s 0 pwl(0 0 {tramp} {vdd} {tcount + 5n} {vdd} {tcount + 6n} 0)
+Vcnt cnt_s 0 pwl(0 0 {tcount + 5n} 0 {tcount + 6n} {vdd})
+Vdhb dhb 0 pwl(0 0 {tramp} {vdd})
+Vdl dl 0 pwl(0 0 {tramp} {vdd})
+Vinp inp_s 0 pwl(0 0 {tramp} {vcm})
+Vinn inn_s 0 pwl(0 0 {tramp} {vcm})
+.save v(xdut.xp) v(xdut.xn) v(xdut.xota.cmfb) v(xdut.c3po) v(xdut.c3no) v(outp) v(outn)
+.option reltol=1e-3 chgtol=1e-13 trtol=10
+.tran 5n {tstop} 0 20n
+.control
+run
+let last = length(time) - 1
+let xp_end = v(xdut.xp)\[last\]
+let xn_end = v(xdut.xn)\[last\]
+let cmfb_end = v(xdut.xota.cmfb)\[last\]
+let c3p_end = v(xdut.c3po)\[last\]
+let c3n_end = v(xdut.c3no)\[last\]
+let outp_end = v(outp)\[last\]
+let outn_end = v(outn)\[last\]
+print xp_end xn_end cmfb_end c3p_end c3n_end outp_end outn_end
+.endc
+.end
+"
+sim::write [file join $dir settle.sp] $settle
+set state [measure::figures [sim::ngspice [file join $dir settle.sp]]]
+foreach name {xp_end xn_end cmfb_end c3p_end c3n_end outp_end outn_end} {
+    set $name [measure::number $state $name]
+}
+puts "settled_output_v = [format %.6f [expr {$outp_end - $outn_end}]]"
+
+# Small-signal runs with the clocks static in P1. The floating nodes are held at
+# the settled values through 1G, and the CMFB sense node through 100M, whose pole
+# with the sense capacitance lies near 10 kHz, far below the CM crossover. The
+# sense source is corrected for the leakage drop over the hold resistor.
+set vx [expr {($xp_end + $xn_end) / 2}]
+set loop "* int_loop small-signal loop gains
+$fixture
+.param cmfb_source=$cmfb_end
+Vdd vdd 0 {vdd}
+Vrefp refp_s 0 {vcm + 0.25}
+Vrefn refn_s 0 {vcm - 0.25}
+Vcm cm_s 0 {vcm}
+Vclk clk_s 0 {vdd}
+Vres res_s 0 0
+Vcnt cnt_s 0 {vdd}
+Vdhb dhb 0 {vdd}
+Vdl dl 0 {vdd}
+Vinp inp_s 0 {vcm}
+Vinn inn_s 0 {vcm}
+Rhxp xdut.xp hold_x 1g
+Rhxn xdut.xn hold_x 1g
+Vhx hold_x 0 $vx
+Rhc3p xdut.c3po hold_c3p 1g
+Vhc3p hold_c3p 0 $c3p_end
+Rhc3n xdut.c3no hold_c3n 1g
+Vhc3n hold_c3n 0 $c3n_end
+Rhcm xdut.xota.cmfb hold_cm 100meg
+Vhcm hold_cm 0 {cmfb_source}
+.control
+let target = $cmfb_end
+let source = $cmfb_end
+repeat 3
+  alterparam cmfb_source = \$&source
+  reset
+  op
+  let source = source + target - v(xdut.xota.cmfb)
+end
+let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+print out_cm_error_mv
+
+alterparam acp = 0.5
+alterparam acn = -0.5
+reset
+ac dec 40 1k 1g
+let loop_dm = -(v(xdut.xp) - v(xdut.xn))/(v(xdut.xpo) - v(xdut.xno))
+let phase_dm = 180*cph(loop_dm)/pi
+meas ac ugf_dm when vdb(loop_dm)=0
+meas ac angle_dm find phase_dm when vdb(loop_dm)=0
+meas ac gain_dm_low find vdb(loop_dm) at=1k
+let phase_margin_deg = 180 + angle_dm
+let ugf_dm_mhz = ugf_dm/1e6
+print phase_margin_deg ugf_dm_mhz gain_dm_low
+
+alterparam acp = 0
+alterparam acn = 0
+alterparam acc = 1
+reset
+ac dec 40 1k 1g
+let loop_cm = -v(xdut.xota.cmfb)/v(xdut.xota.cmfb_gate)
+let phase_cm = 180*cph(loop_cm)/pi
+meas ac ugf_cm when vdb(loop_cm)=0
+meas ac angle_cm find phase_cm when vdb(loop_cm)=0
+let cm_phase_margin_deg = 180 + angle_cm
+let ugf_cm_mhz = ugf_cm/1e6
+print cm_phase_margin_deg ugf_cm_mhz
+.endc
+.end
+"
+sim::write [file join $dir loop.sp] $loop
+set result [measure::figures [sim::ngspice [file join $dir loop.sp]]]
+foreach name {phase_margin_deg cm_phase_margin_deg ugf_dm_mhz ugf_cm_mhz gain_dm_low out_cm_error_mv} {
+    puts "$name = [format %.3f [measure::number $result $name]]"
+}

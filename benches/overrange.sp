@@ -1,0 +1,23 @@
+* overrange: the channel at +0.55 V and -0.55 V, which must give the end-of-scale codes
+.include $ROOT/benches/channel_fixture.spice
+
+.param vin1=0.55 vin2=-0.55
+.param tin2={t0 + 36*tphase}
+.param tstop={t0 + 98*tphase}
+
+Vinp inp_s 0 pwl(0 0 {tramp} {vcm + vin1/2} {tin2} {vcm + vin1/2} {tin2 + 10n} {vcm + vin2/2})
+Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin1/2} {tin2} {vcm - vin1/2} {tin2 + 10n} {vcm - vin2/2})
+.save v(valid) v(word)
+.tran 5n {tstop} 0 20n
+
+.meas tran word1 find v(word) at={t0 + 49*tphase}
+.meas tran word2 find v(word) at={t0 + 97*tphase}
+
+.control
+run
+let code_high = word1 - 4096*(word1 gt 2047.5)
+let code_low = word2 - 4096*(word2 gt 2047.5)
+echo "code_high = $&code_high"
+echo "code_low = $&code_low"
+.endc
+.end

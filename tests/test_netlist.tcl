@@ -1,0 +1,51 @@
+# Netlist changes made by the command benches
+source [file join [file dirname [file normalize [info script]]] .. lib loop.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib mismatch.tcl]
+
+proc case_text {name} {
+    set handle [open [file join $::here cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test loop_breaks_ota_inputs {
+    set text [loop::break_netlist [case_text netlist_core.spice]]
+    list [regexp -line {^XOTA VDD VSS XPO XNO OUTP OUTN} $text] [regexp -line {^Vloopp XPO XP dc 0 ac \{acp\}$} $text] [regexp -line {^Vloopn XNO XN dc 0 ac \{acn\}$} $text]
+} {1 1 1}
+
+test loop_breaks_cmfb_gates_only {
+    set text [loop::break_netlist [case_text netlist_core.spice]]
+    list [regexp -all -line {^XMTOP\S+ source_\S+ cmfb_gate VDD} $text] [regexp -line {^XMS2N cmfb P1} $text] [regexp -line {^XC2P OUTP cmfb } $text] [regexp -line {^Vloopc cmfb_gate cmfb dc 0 ac \{acc\}$} $text]
+} {2 1 1 1}
+
+test loop_needs_ota_instance {
+    catch {loop::break_netlist [string map {XOTA XAMP} [case_text netlist_core.spice]]}
+} 1
+
+test loop_needs_cmfb_gate {
+    catch {loop::break_netlist [string map {" cmfb VDD" " other VDD"} [case_text netlist_core.spice]]}
+} 1
+
+test mismatch_one_percent {
+    set text [mismatch::pairs [case_text netlist_core.spice] integrator_core {{XCIA XCIB} {XCRA XCRB}} 0.01]
+    regexp -line {^XCIA \S+ \S+ cap_cmim w=(\S+)} $text -> first
+    regexp -line {^XCIB \S+ \S+ cap_cmim w=(\S+)} $text -> second
+    regexp -line {^XC2PA \S+ \S+ cap_cmim w=(\S+)} $text -> other
+    list [format %.4f [expr {$first / $second}]] [format %.3g $other]
+} {1.0101 1.4e-05}
+
+test mismatch_sign_follows_pair_order {
+    set text [mismatch::pairs [case_text netlist_core.spice] integrator_core {{XCRB XCRA}} 0.01]
+    regexp -line {^XCRA \S+ \S+ cap_cmim w=(\S+)} $text -> first
+    regexp -line {^XCRB \S+ \S+ cap_cmim w=(\S+)} $text -> second
+    expr {$second > $first}
+} 1
+
+test mismatch_needs_every_capacitor {
+    catch {mismatch::pairs [case_text netlist_core.spice] integrator_core {{XCIA XCIX}} 0.01}
+} 1
+
+test mismatch_only_inside_cell {
+    catch {mismatch::pairs [case_text netlist_core.spice] ota {{XCIA XCIB}} 0.01}
+} 1

@@ -1,0 +1,3 @@
+# BIRCA leaf cells on the IHP SG13G2 symbols
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
