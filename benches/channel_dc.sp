@@ -18,7 +18,8 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin0/2}
 + {tin5} {vcm - vin4/2} {tin5 + 10n} {vcm - vin5/2} {tin6} {vcm - vin5/2} {tin6 + 10n} {vcm - vin6/2}
 + {tin7} {vcm - vin6/2} {tin7 + 10n} {vcm - vin7/2})
 .save v(valid) v(word) v(xdut.outp) v(xdut.outn) i(vdd) i(vrefp) i(vrefn) i(vcm)
-.tran 5n {tstop} 0 20n
++ v(xdut.p2) v(xdut.clko) v(xdut.cyc) v(xdut.stb) v(xdut.p1e)
+.tran 10n {tstop} 0 50n
 
 .meas tran word1 find v(word) at={t0 + 97*tphase}
 .meas tran word2 find v(word) at={t0 + 145*tphase}
@@ -32,6 +33,14 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin0/2}
 .meas tran irefp avg i(vrefp) from={t0 + 48*tphase} to={t0 + 384*tphase}
 .meas tran irefn avg i(vrefn) from={t0 + 48*tphase} to={t0 + 384*tphase}
 .meas tran icm avg i(vcm) from={t0 + 48*tphase} to={t0 + 384*tphase}
+* order at the boundary into the first cyclic step of conversion 1 (phase 35 is a P2 phase):
+* the old phase ends, CLKO rises and the mode changes, STB fires, the next phase starts
+.param tcyc={t0 + 84*tphase}
+.meas tran t_old_end when v(xdut.p2)={vdd/2} fall=1 from={tcyc - 5n} to={tcyc + 40n}
+.meas tran t_clko when v(xdut.clko)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
+.meas tran t_mode when v(xdut.cyc)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
+.meas tran t_strobe when v(xdut.stb)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
+.meas tran t_new_start when v(xdut.p1e)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
 .meas tran outcm avg par('(v(xdut.outp) + v(xdut.outn))/2') from={t0 + 200*tphase} to={t0 + 212*tphase}
 
 .control
@@ -45,6 +54,14 @@ let code6 = word6 - 4096*(word6 gt 2047.5)
 let code7 = word7 - 4096*(word7 gt 2047.5)
 let power = -1e6*(vdd_c*idd + (vcm_c + 0.25)*irefp + (vcm_c - 0.25)*irefn + vcm_c*icm)
 let cm_error = 1000*(outcm - vcm_c)
+let clko_lead = 1e9*(t_strobe - t_clko)
+let gap_a = t_clko - t_old_end
+let gap_b = t_mode - t_old_end
+let gap_c = t_strobe - t_mode
+let gap_d = t_new_start - t_strobe
+let first = (gap_a lt gap_b)*gap_a + (gap_a ge gap_b)*gap_b
+let second = (gap_c lt gap_d)*gap_c + (gap_c ge gap_d)*gap_d
+let order = 1e9*((first lt second)*first + (first ge second)*second)
 echo "vin1 = -0.45"
 echo "vin2 = -0.3"
 echo "vin3 = -0.15"
@@ -61,5 +78,7 @@ echo "code6 = $&code6"
 echo "code7 = $&code7"
 echo "power_uw = $&power"
 echo "out_cm_error_mv = $&cm_error"
+echo "clko_lead_ns = $&clko_lead"
+echo "order_margin_ns = $&order"
 .endc
 .end

@@ -9,6 +9,10 @@ comp_threshold: both comparator thresholds from a staircase of the differential 
 .csparam first_cs={first}
 .csparam vdd_cs={vdd}
 
+* A 1 TOhm path from every node to ground. Without it one mismatch sample at tt stopped
+* with 'timestep too small' on a strobe edge.
+.option rshunt=1e12
+
 * supply and references through the chip reference's output network
 Vdd vdd 0 {vdd}
 Vrefp vrefp_src 0 {vdd/2 + 0.25}

@@ -7,7 +7,7 @@
 Vinp inp_s 0 pwl(0 0 {tramp} {vcm + vin/2})
 Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin/2})
 .save v(valid) v(word)
-.tran 5n {tstop} 0 20n
+.tran 10n {tstop} 0 50n
 
 .meas tran word1 find v(word) at={t0 + 49*tphase}
 .meas tran valid1 find v(valid) at={t0 + 49*tphase}

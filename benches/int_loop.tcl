@@ -86,7 +86,9 @@ puts "settled_output_v = [format %.6f [expr {$outp_end - $outn_end}]]"
 # Small-signal runs with the clocks static in P1. The floating nodes are held at
 # the settled values through 1G, and the CMFB sense node through 100M, whose pole
 # with the sense capacitance lies near 10 kHz, far below the CM crossover. The
-# sense source is corrected for the leakage drop over the hold resistor.
+# common-mode gain from the sense node is in the thousands, so its source is set
+# by a secant search that puts the output common mode on VCM, starting from the
+# settled value, and the distance from that value is printed beside it.
 set vx [expr {($xp_end + $xn_end) / 2}]
 set loop "* int_loop small-signal loop gains
 $fixture
@@ -112,16 +114,34 @@ Vhc3n hold_c3n 0 $c3n_end
 Rhcm xdut.xota.cmfb hold_cm 100meg
 Vhcm hold_cm 0 {cmfb_source}
 .control
-let target = $cmfb_end
-let source = $cmfb_end
-repeat 3
-  alterparam cmfb_source = \$&source
+let settled = $cmfb_end
+let s0 = settled
+alterparam cmfb_source = \$&s0
+reset
+op
+let e0 = (v(outp) + v(outn))/2 - v(vcm)
+let s1 = settled + 1e-4
+let count = 0
+while count < 8
+  alterparam cmfb_source = \$&s1
   reset
   op
-  let source = source + target - v(xdut.xota.cmfb)
+  let e1 = (v(outp) + v(outn))/2 - v(vcm)
+  if abs(e1) < 1e-4
+    break
+  end
+  if abs(e1 - e0) < 1e-12
+    break
+  end
+  let s2 = s1 - e1*(s1 - s0)/(e1 - e0)
+  let s0 = s1
+  let e0 = e1
+  let s1 = s2
+  let count = count + 1
 end
-let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-print out_cm_error_mv
+let out_cm_error_mv = 1000*e1
+let sense_shift_mv = 1000*(v(xdut.xota.cmfb) - settled)
+print out_cm_error_mv sense_shift_mv
 
 alterparam acp = 0.5
 alterparam acn = -0.5
@@ -131,10 +151,10 @@ let loop_dm = -(v(xdut.xp) - v(xdut.xn))/(v(xdut.xpo) - v(xdut.xno))
 let phase_dm = 180*cph(loop_dm)/pi
 meas ac ugf_dm when vdb(loop_dm)=0
 meas ac angle_dm find phase_dm when vdb(loop_dm)=0
-meas ac gain_dm_low find vdb(loop_dm) at=1k
+meas ac loop_gain_low find vdb(loop_dm) at=1k
 let phase_margin_deg = 180 + angle_dm
 let ugf_dm_mhz = ugf_dm/1e6
-print phase_margin_deg ugf_dm_mhz gain_dm_low
+print phase_margin_deg ugf_dm_mhz
 
 alterparam acp = 0
 alterparam acn = 0
@@ -153,6 +173,6 @@ print cm_phase_margin_deg ugf_cm_mhz
 "
 sim::write [file join $dir loop.sp] $loop
 set result [measure::figures [sim::ngspice [file join $dir loop.sp]]]
-foreach name {phase_margin_deg cm_phase_margin_deg ugf_dm_mhz ugf_cm_mhz gain_dm_low out_cm_error_mv} {
+foreach name {phase_margin_deg cm_phase_margin_deg ugf_dm_mhz ugf_cm_mhz loop_gain_low out_cm_error_mv sense_shift_mv} {
     puts "$name = [format %.3f [measure::number $result $name]]"
 }

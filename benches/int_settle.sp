@@ -1,5 +1,4 @@
 * int_settle: integrator settling in a counting phase after a 0.5 V differential input flip
-.option reltol=1e-5
 
 .param tphase=406.9n tramp=1u tclk=2u
 .param vcm={vdd/2} vin=0.5
@@ -54,27 +53,43 @@ Cqh qh 0 20f
 Cql ql 0 20f
 
 .save v(outp) v(outn) v(inp) v(inn) v(p1) v(p2) v(p1e) v(p2e)
-.tran 1n {tstop} {tres} 10n
+.tran 5n {tstop} {tres} 20n
 
-* phase 2 starts on the rise of P1 after the reset phases
-.meas tran tbegin when v(p1)={vdd/2} rise=last from={tstart} to={tstart + 30n}
-.meas tran tend when v(p1e)={vdd/2} fall=last from={tstart + 1000n} to={tstop}
-.meas tran vbegin find par('v(outp) - v(outn)') at={tstart}
-.meas tran vsensor find par('v(inp) - v(inn)') at={tstart + 350n}
+.csparam tstart_c={tstart}
+.csparam tstop_c={tstop}
+.csparam tfine={tstart - 40n}
 .csparam vin_c={vin}
 .csparam vcm_c={vcm}
+.csparam half={vdd/2}
 
+* coarse steps up to the measured phase, then reltol 1e-5 for its 60 uV band
 .control
+option reltol=1e-3
+stop when time > $&tfine
 run
-meas tran vfinal find v(outp,outn) at=tend-1n
+delete all
+option reltol=1e-5
+resume
+
+* phase 2 runs from the rise of P1 to the fall of P1E, three phases later
+meas tran tbegin when v(p1)=$&half rise=1 from=$&tstart_c to=$&tstop_c
+let tlate = tstart_c + 1000n
+meas tran tend when v(p1e)=$&half fall=1 from=$&tlate to=$&tstop_c
+let tprobe = tstart_c + 350n
+let output = v(outp) - v(outn)
+let sensor = v(inp) - v(inn)
+meas tran vbegin find output at=$&tstart_c
+meas tran vsensor find sensor at=$&tprobe
+let tlast_point = tend - 1n
+meas tran vfinal find output at=$&tlast_point
 let step = vfinal - vbegin
 let band = 0.00025*abs(step)
-let error = abs(v(outp,outn) - vfinal)
-meas tran tlast when error=band fall=last from=tbegin to=tend-1n
+let error = abs(output - vfinal)
+meas tran tlast when error=$&band fall=last from=$&tbegin to=$&tlast_point
 let settle = 1e9*(tlast - tbegin)
 let sensor_error = 1e6*(vsensor - vin_c)
 let common = (v(outp) + v(outn))/2
-meas tran cm_out find common at=tend-1n
+meas tran cm_out find common at=$&tlast_point
 let cm_error = 1000*(cm_out - vcm_c)
 echo "settle_ns = $&settle"
 echo "output_step_v = $&step"

@@ -8,7 +8,7 @@
 Vinp inp_s 0 pwl(0 0 {tramp} {vcm + vin1/2} {tin2} {vcm + vin1/2} {tin2 + 10n} {vcm + vin2/2})
 Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin1/2} {tin2} {vcm - vin1/2} {tin2 + 10n} {vcm - vin2/2})
 .save v(valid) v(word)
-.tran 5n {tstop} 0 20n
+.tran 10n {tstop} 0 50n
 
 .meas tran word1 find v(word) at={t0 + 49*tphase}
 .meas tran word2 find v(word) at={t0 + 97*tphase}

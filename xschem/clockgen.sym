@@ -44,8 +44,8 @@ L 4 100 40 140 40 {}
 B 5 137.5 37.5 142.5 42.5 {name=CLKO dir=out}
 T {CLKO} 95 34 0 1 0.15 0.15 {}
 L 4 -140 -120 -100 -120 {}
-B 5 -142.5 -122.5 -137.5 -117.5 {name=VDD dir=in}
+B 5 -142.5 -122.5 -137.5 -117.5 {name=VDD dir=inout}
 T {VDD} -95 -126 0 0 0.15 0.15 {}
 L 4 -140 -100 -100 -100 {}
-B 5 -142.5 -102.5 -137.5 -97.5 {name=VSS dir=in}
+B 5 -142.5 -102.5 -137.5 -97.5 {name=VSS dir=inout}
 T {VSS} -95 -106 0 0 0.15 0.15 {}

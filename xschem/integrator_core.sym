@@ -11,10 +11,10 @@ B 4 -100 -300 100 300 {}
 T {@symname} -60 -330 0 0 0.3 0.3 {}
 T {@name} -60 305 0 0 0.2 0.2 {}
 L 4 -140 -280 -100 -280 {}
-B 5 -142.5 -282.5 -137.5 -277.5 {name=VDD dir=in}
+B 5 -142.5 -282.5 -137.5 -277.5 {name=VDD dir=inout}
 T {VDD} -95 -286 0 0 0.15 0.15 {}
 L 4 -140 -260 -100 -260 {}
-B 5 -142.5 -262.5 -137.5 -257.5 {name=VSS dir=in}
+B 5 -142.5 -262.5 -137.5 -257.5 {name=VSS dir=inout}
 T {VSS} -95 -266 0 0 0.15 0.15 {}
 L 4 -140 -240 -100 -240 {}
 B 5 -142.5 -242.5 -137.5 -237.5 {name=INP dir=in}

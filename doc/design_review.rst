@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of BIRCA was reviewed before any design work, and a second review of the plan added two
+cases on the conversion sequence. The table keeps each finding with its failing case, its
+severity, the fix that the design carries and the test or run that covers it. Where a test belongs
+to a part that is not built yet, the table says so and the part stands in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At 1.08 V a reference device on VREFN (0.29 V) is below the NMOS threshold, so a
+       quarter-size reference pair misses Vref/4 by 40 mV to 140 mV at ss_cold.
+     - serious
+     - The reference pair is driven from decoupled taps of an rppd ladder near VCM, with
+       ratio 1/2 and taps at VCM +- Vref/4.
+     - ``make comparator-nominal`` (no mismatch, at most 15 mV at ss_cold, ss_hot and
+       1.08 V at 27 C) and the row comparator_threshold (30 samples at ss_cold).
+   * - R2
+     - A full-scale input gives a raw word of 65536 units, which wraps a 17-bit word, and
+       CODE reads -2048 at +0.5 V.
+     - serious
+     - The raw word has 18 bits and CODE is clamped to -2048 and +2047.
+     - ``make overrange`` on transistors at +-0.55 V. The unit test of the sequencer
+       (``tests/test_sequencer.tcl``) covers +-0.5 V, +0.55 V and -0.75 V in Icarus. The
+       sequencer bench around the model comes with the model.
+   * - R3
+     - Decisions change up to 15 ns after the strobe, so a count that reads on the strobe edge
+       can take a level that the switches did not use, an error of 64 LSB.
+     - serious
+     - CLKO rises at the start of the gap and STB about 5 ns later, so the sequencer reads
+       the held decision before the strobe replaces it.
+     - channel_dc prints ``clko_lead_ns`` and ``order_margin_ns`` at every corner, ff_cold
+       and ss_cold included. The delay sweep from 0 to 400 ns comes with the sequencer bench.
+   * - R4
+     - A 0.5 V step through the 20 kOhm sensor network needs 357 ns by itself, so the
+       settling bench would measure the source and not the integrator.
+     - serious
+     - The input is on from before reset, so the measured step is the floating capacitors'
+       own flip. The bench runs with reltol 1e-5.
+     - int_settle prints ``sensor_error_uv`` at 350 ns beside ``settle_ns``.
+   * - R5
+     - kT/C was counted for one sampling capacitor instead of four, which overstated SNDR.
+     - serious
+     - Cu is 296 fF (14 um square), the input pair's gm is well above 120 uS, and the model
+       takes 4kT/C per phase from the netlist.
+     - model_sndr at ss_hot with and without the kT/C term, which comes with the model.
+   * - R6
+     - Ten channel runs at 12 minutes each would take CI past 30 minutes.
+     - serious
+     - One conversion is timed by ``make convert``, and the channel decks use the step
+       control recorded in ``doc/design_notes.rst``.
+     - ``make convert`` prints the ngspice time, and CI prints the wall time of each
+       sign-off run.
+   * - R7
+     - The switched-capacitor CMFB leaves its sense node without a DC path, so .op puts the
+       outputs far from VCM and small-signal benches measure cascodes in triode.
+     - serious
+     - ota_ac and int_loop settle the CMFB in a clocked transient, then hold the sense node
+       at the value found through a bench resistor and print the output common mode.
+     - ota_ac at ss_hot prints ``out_cm_error_mv`` beside ``dc_gain_db``; int_loop prints
+       it beside both phase margins.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - VCMI of 0.25 V +- 0.1 V plus drift reached 0.45 V, above what the PMOS pair takes at
+       1.08 V.
+     - minor
+     - VCMI is 0.2 V +- 0.05 V, from a replica of the beta multiplier's resistor voltage.
+     - bias_startup prints ``vcmi_v`` at every corner.
+   * - M2
+     - RST_N released on a CLKO edge races in Icarus and is a recovery path in the flow.
+     - minor
+     - RST_N is synchronised by two flip-flops.
+     - The reset test in Icarus comes with the logic rows.
+   * - M3
+     - Reset switches that open after the input switches leave their charge in the first
+       sample.
+     - minor
+     - The reset switches on the OTA inputs are gated by the early phases.
+     - Covered in operation by channel_dc and ``make convert``; there is no separate test.
+   * - M4
+     - channel_dc.power_uw cannot include the sequencer, which draws nothing in d_cosim.
+     - minor
+     - The transistors are budgeted at 80 uW. The sequencer's power comes from the flow.
+     - channel_dc prints ``power_uw`` for the transistors. The flow comes with the logic rows.
+   * - M5
+     - Rounding after the endpoint fit reaches 0.83 LSB at an inner input.
+     - minor
+     - The DC budget carries 0.9 LSB for rounding.
+     - channel_dc at every corner.
+   * - M6
+     - An undecided comparator keeps its last decision rather than falling back to level 0.
+     - minor
+     - The plan says so. Either level next to the threshold is valid under RSD.
+     - The sequencer bench's delay sweep, which comes with the model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - If phases 34 and 35 still move charge from the floating capacitors, the cyclic steps
+       start from V[33] + (Vin - D[32] Vref)/4 while the code assumes V[33], an error that
+       jumps by 32 LSB with D[32].
+     - serious
+     - The floating pairs are switched only in reset and counting, so V[33] is held through
+       phases 34 and 35. S is the sum of D[p-1] + D[p-2] for p = 2 to 33, so D[32] counts
+       once and D[1] to D[31] twice.
+     - ``tests/test_sequencer.tcl`` checks the reconstruction against a behavioural
+       integrator built this way. channel_dc checks the transfer on transistors.
+   * - 2
+     - Mode outputs that change on CLKO while a phase is still on, or a strobe that fires
+       before the early phase falls, can exchange C1 and C3 under a closed switch or move the
+       reference level after it was counted.
+     - serious
+     - The order at every phase boundary is: the old phase falls (early phase first), CLKO
+       rises and the mode outputs change, STB fires, the next phase rises. The gap detector
+       in clockgen makes CLKO and STB inside the gap.
+     - channel_dc prints ``order_margin_ns`` (the smallest of the four steps) at every
+       corner at the boundary into the first cyclic step, and a goal holds it above zero.

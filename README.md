@@ -1,0 +1,77 @@
+# BIRCA
+
+BIRCA is a 12-bit, 51.2 kS/s extended-counting ADC channel for the column readout of a sensor
+array, on IHP SG13G2 with the 1.2 V sg13_lv devices. It runs from 1.08 V to 1.32 V over 0 C to
+85 C with Vref = 0.5 V, so the differential full scale is +-0.5 V. A conversion takes 24 clocks
+of 1.2288 MHz: two reset phases, 32 bilinear integrations of a fully floating double-sampling
+integrator, two phases that hold the residue, and twelve cyclic steps in the same hardware. The
+sequencer combines the count and the cyclic bits into an 18-bit raw word and rounds it to a
+12-bit two's-complement code.
+
+The fully floating integrator flips each sampling capacitor between the two inputs and the two
+virtual grounds every phase, so every phase is an integration, and the mismatch between the two
+capacitors of a pair drops out of the differential transfer.
+
+## Block diagram
+
+```
+            20k, 2p                                              +Vref/4
+ INP, INN ─────────► integrator_core ──── OUTP, OUTN ──┬──► comparator ──── DH ──┐
+                     floating input pair               └──► comparator ──── DL ──┤
+ VREFP, VREFN, VCM ─► floating reference pair                    -Vref/4          │
+                     C1, C2, C3 and ota ◄─── DH, DL (feedback level) ◄────────────┤
+                        ▲       ▲                                                 ▼
+ bias ── IB_OTA, VCMI ──┘       │ RES, CNT, CYC, SIDE                      sequencer
+                                └───────────────── mode drivers ◄─────── (d_cosim, Icarus)
+ CLK ──► clockgen ── P1, P2, P1E, P2E ──► core, ota                        ├─► CODE[11:0]
+                  ── STB ──► comparators      ── CLKO ──► sequencer         └─► VALID
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| ota | `xschem/ota.sch` | Folded cascode, PMOS input pair, regulated NMOS cascodes, switched-capacitor CMFB of constant load |
+| integrator_core | `xschem/integrator_core.sch` | Floating input and reference pairs, C2 fixed and C1, C3 switched per side, reset, feedback-level selection, switch gating, the ota |
+| comparator | `xschem/comparator.sch` | Dynamic latch with a ratioed reference pair fed from an rppd ladder near VCM, SR latch |
+| bias | `xschem/bias.sch` | Beta multiplier in weak inversion with start-up, IB_OTA and VCMI |
+| clockgen | `xschem/clockgen.sch` | Non-overlapping P1, P2 with early phases, gap detector for CLKO and STB |
+| channel | `spice/channel.spice` | The blocks above, the sequencer in d_cosim and the mode drivers |
+| sequencer | `rtl/sequencer.sv` | Phase count, mode outputs, decision capture and code reconstruction |
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up
+
+The project needs `signoff`, the sign-off command of this team, on the PATH. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off; SIGNOFF OPEN means that every
+failure is on the list in `signoff/pending`. The other tools are ngspice 45 with the XSPICE
+d_cosim model and Icarus' libvvp, xschem, Icarus Verilog, tclsh and make, with the IHP SG13G2
+kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages among them.
+
+One conversion at the typical corner, with its input and code:
+
+    make convert VIN=0.2
+
+The tests (measurement code, netlist changes, sequencer reconstruction, then `signoff run` on
+each configuration in `signoff/`):
+
+    make test
+
+Longer runs are make targets of their own and their results are kept in `doc/runs.rst`:
+`make overrange` (the channel at +-0.55 V) and `make comparator-nominal` (the comparator
+without mismatch at ss_cold, ss_hot and 1.08 V at 27 C).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf schematics and symbols |
+| `spice/` | The channel above the leaf cells |
+| `rtl/` | The sequencer and its d_cosim wrapper |
+| `benches/` | ngspice testbenches and the command benches in Tcl |
+| `lib/` | Tcl measurement and netlist code used by the benches |
+| `scripts/` | The Tcl scripts behind the make targets |
+| `signoff/` | Sign-off configuration, locked limits and the list of open items |
+| `tests/` | Unit tests, their cases and the planted faults |
+| `doc/` | Review table, design notes and recorded runs |
