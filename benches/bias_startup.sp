@@ -9,6 +9,11 @@ Vcell vdd vdd_cell 0
 
 Xdut vdd_cell 0 ibota vcmi bias
 
+* Worst-case leakage that holds the core off, so the ramp relies on the start-up circuit.
+* Without it the beta multiplier leaves zero on its own in simulation.
+Rleak_ng xdut.ng 0 20meg
+Rleak_pg xdut.pg vdd_cell 20meg
+
 * OTA reference diode and the integrator inputs on VCMI
 XMload load load vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 Vsense load ibota 0

@@ -37,6 +37,6 @@ Bword word 0 v=(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 
 + + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9) + 1024*v(code10) + 2048*v(code11))/{vdd}
 
 * step control for the whole channel (see doc/design_notes.rst)
-.option reltol=1e-3
+.option reltol=5e-4
 .csparam vdd_c={vdd}
 .csparam vcm_c={vcm}

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# Integrator loop gains in the counting phase, differential and common mode
+# Integrator loop gains in the counting phase, differential and common mode.
+# Both loops are broken at a gate and measured by double injection (voltage and
+# current), so the gates' own capacitance does not bias the result.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib sim.tcl]
@@ -14,7 +16,7 @@ sim::write [file join $dir loop_cells.spice] [loop::break_netlist $cells]
 set fixture {
 .include "HEADER"
 .include "loop_cells.spice"
-.param acp=0 acn=0 acc=0
+.param acp=0 acn=0 acc=0 aip=0 ain=0 aci=0
 .param tphase=406.9n vcm={vdd/2}
 
 Rrefp refp_s vrefp 100
@@ -60,7 +62,7 @@ Vdl dl 0 pwl(0 0 {tramp} {vdd})
 Vinp inp_s 0 pwl(0 0 {tramp} {vcm})
 Vinn inn_s 0 pwl(0 0 {tramp} {vcm})
 .save v(xdut.xp) v(xdut.xn) v(xdut.xota.cmfb) v(xdut.c3po) v(xdut.c3no) v(outp) v(outn)
-.option reltol=1e-3 chgtol=1e-13 trtol=10
+.option reltol=5e-4
 .tran 5n {tstop} 0 20n
 .control
 run
@@ -83,12 +85,14 @@ foreach name {xp_end xn_end cmfb_end c3p_end c3n_end outp_end outn_end} {
 }
 puts "settled_output_v = [format %.6f [expr {$outp_end - $outn_end}]]"
 
-# Small-signal runs with the clocks static in P1. The floating nodes are held at
-# the settled values through 1G, and the CMFB sense node through 100M, whose pole
-# with the sense capacitance lies near 10 kHz, far below the CM crossover. The
-# common-mode gain from the sense node is in the thousands, so its source is set
-# by a secant search that puts the output common mode on VCM, starting from the
-# settled value, and the distance from that value is printed beside it.
+# Small-signal runs with the clocks static in P1. Leakage of the off switches is
+# tens of pA, so the floating nodes are held at the settled values through 10M
+# (a pole near 10 kHz with their 1.4 pF), and the CMFB sense node through 5M (near
+# 100 kHz), both two decades below the crossovers. The
+# common-mode gain from the sense node is in the thousands, far too steep to set
+# by hand, so at DC the hold source follows the output common mode from the
+# settled value until it sits on VCM. A 1 F capacitor grounds that source for AC,
+# and the distance from the settled value is printed beside the figures.
 set vx [expr {($xp_end + $xn_end) / 2}]
 set loop "* int_loop small-signal loop gains
 $fixture
@@ -104,67 +108,64 @@ Vdhb dhb 0 {vdd}
 Vdl dl 0 {vdd}
 Vinp inp_s 0 {vcm}
 Vinn inn_s 0 {vcm}
-Rhxp xdut.xp hold_x 1g
-Rhxn xdut.xn hold_x 1g
+Rhxp xdut.xp hold_x 10meg
+Rhxn xdut.xn hold_x 10meg
 Vhx hold_x 0 $vx
-Rhc3p xdut.c3po hold_c3p 1g
+Rhc3p xdut.c3po hold_c3p 10meg
 Vhc3p hold_c3p 0 $c3p_end
-Rhc3n xdut.c3no hold_c3n 1g
+Rhc3n xdut.c3no hold_c3n 10meg
 Vhc3n hold_c3n 0 $c3n_end
-Rhcm xdut.xota.cmfb hold_cm 100meg
-Vhcm hold_cm 0 {cmfb_source}
+Rhcm xdut.xota.cmfb hold_cm 5meg
+Chcm hold_cm 0 1
+Rhcs hold_cm servo 1
+Bservo servo 0 v={cmfb_source + 10*((v(outp) + v(outn))/2 - v(vcm))}
 .control
-let settled = $cmfb_end
-let s0 = settled
-alterparam cmfb_source = \$&s0
-reset
 op
-let e0 = (v(outp) + v(outn))/2 - v(vcm)
-let s1 = settled + 1e-4
-let count = 0
-while count < 8
-  alterparam cmfb_source = \$&s1
-  reset
-  op
-  let e1 = (v(outp) + v(outn))/2 - v(vcm)
-  if abs(e1) < 1e-4
-    break
-  end
-  if abs(e1 - e0) < 1e-12
-    break
-  end
-  let s2 = s1 - e1*(s1 - s0)/(e1 - e0)
-  let s0 = s1
-  let e0 = e1
-  let s1 = s2
-  let count = count + 1
-end
-let out_cm_error_mv = 1000*e1
-let sense_shift_mv = 1000*(v(xdut.xota.cmfb) - settled)
+let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let sense_shift_mv = 1000*(v(xdut.xota.cmfb) - $cmfb_end)
 print out_cm_error_mv sense_shift_mv
 
 alterparam acp = 0.5
 alterparam acn = -0.5
 reset
 ac dec 40 1k 1g
-let loop_dm = -(v(xdut.xp) - v(xdut.xn))/(v(xdut.xpo) - v(xdut.xno))
+let tv = -(v(xdut.xp) - v(xdut.xn))/(v(xdut.xpo) - v(xdut.xno))
+set first = \"\$curplot\"
+alterparam acp = 0
+alterparam acn = 0
+alterparam aip = 0.5
+alterparam ain = -0.5
+reset
+ac dec 40 1k 1g
+let ir = (i(v.xdut.vloopp) - i(v.xdut.vloopn))/2
+let ti = ir/(0.5 - ir)
+let tvd = {\$first}.tv
+let loop_dm = (tvd*ti - 1)/(tvd + ti + 2)
 let phase_dm = 180*cph(loop_dm)/pi
-meas ac ugf_dm when vdb(loop_dm)=0
-meas ac angle_dm find phase_dm when vdb(loop_dm)=0
-meas ac loop_gain_low find vdb(loop_dm) at=1k
+meas ac ugf_dm when vdb(loop_dm)=0 fall=last
+meas ac angle_dm find phase_dm when vdb(loop_dm)=0 fall=last
 let phase_margin_deg = 180 + angle_dm
 let ugf_dm_mhz = ugf_dm/1e6
 print phase_margin_deg ugf_dm_mhz
 
-alterparam acp = 0
-alterparam acn = 0
+alterparam aip = 0
+alterparam ain = 0
 alterparam acc = 1
 reset
 ac dec 40 1k 1g
-let loop_cm = -v(xdut.xota.cmfb)/v(xdut.xota.cmfb_gate)
+let tv = -v(xdut.xota.cmfb)/v(xdut.xota.cmfb_gate)
+set second = \"\$curplot\"
+alterparam acc = 0
+alterparam aci = 1
+reset
+ac dec 40 1k 1g
+let ir = i(v.xdut.xota.vloopc)
+let ti = ir/(1 - ir)
+let tvc = {\$second}.tv
+let loop_cm = (tvc*ti - 1)/(tvc + ti + 2)
 let phase_cm = 180*cph(loop_cm)/pi
-meas ac ugf_cm when vdb(loop_cm)=0
-meas ac angle_cm find phase_cm when vdb(loop_cm)=0
+meas ac ugf_cm when vdb(loop_cm)=0 fall=last
+meas ac angle_cm find phase_cm when vdb(loop_cm)=0 fall=last
 let cm_phase_margin_deg = 180 + angle_cm
 let ugf_cm_mhz = ugf_cm/1e6
 print cm_phase_margin_deg ugf_cm_mhz
@@ -173,6 +174,6 @@ print cm_phase_margin_deg ugf_cm_mhz
 "
 sim::write [file join $dir loop.sp] $loop
 set result [measure::figures [sim::ngspice [file join $dir loop.sp]]]
-foreach name {phase_margin_deg cm_phase_margin_deg ugf_dm_mhz ugf_cm_mhz loop_gain_low out_cm_error_mv sense_shift_mv} {
+foreach name {phase_margin_deg cm_phase_margin_deg ugf_dm_mhz ugf_cm_mhz out_cm_error_mv sense_shift_mv} {
     puts "$name = [format %.3f [measure::number $result $name]]"
 }

@@ -64,7 +64,7 @@ Cql ql 0 20f
 
 * coarse steps up to the measured phase, then reltol 1e-5 for its 60 uV band
 .control
-option reltol=1e-3
+option reltol=5e-4
 stop when time > $&tfine
 run
 delete all

@@ -34,6 +34,37 @@ little of the 0.58 V of headroom. At VCM +- 0.25 V on each output the gain falls
 swing of about +-0.21 V keeps 71 dB or more. This was measured in a side run with ideal bench
 loops, and the row ota_gain, which is measured at the output common mode, is met.
 
+Comparator
+----------
+
+**Ratio 1/2 does not give Vref/4 near weak inversion.** A reference pair of half width on taps
+at VCM +- Vref/4 gives Vref/4 only under the square law. At 1.08 V the gates sit near weak
+inversion, so the pair is drawn at the same size as the signal pair and the ladder taps are at
+VCM +- Vref/8. At the threshold both sides then hold identical device pairs, and the threshold is
+the tap difference whatever the device law. ``make comparator-nominal`` gives 3.75 mV to
+4.25 mV of error.
+
+**Tail kick on the ladder taps.** During the reset the floating tail rises about 0.5 V and
+kicks all four gates by about 20 mV. The inputs recover, but the 94 kOhm taps did not, and the
+nominal error was 15 mV to 20 mV. Strobe switches above the input pairs removed the kick but
+raised the mismatch sigma to 10 mV to 16 mV through charge sharing and strobe skew. The cell keeps
+one tail switch, with 1.18 pF on each tap and a local strobe buffer.
+
+**SR latch hysteresis.** A NAND latch on the latch outputs loaded the side of the last decision
+more, which kept the old decision at 5 mV above the threshold. Inverters between them and a NOR
+latch made the two thresholds symmetric.
+
+**Reset fought the input pairs.** A version without the tail switch drew 14.5 uW of static
+current for two comparators while the outputs were reset. The tail switch stays.
+
+**Timestep too small on a strobe edge.** One mismatch sample stopped with ngspice's
+'timestep too small'. comp_threshold sets ``rshunt=1e12``, which lets it run with no change in
+the ss_cold figures.
+
+**Threshold follows the output common mode.** A -10 mV integrator output common mode against
+the VCM that the ladder is built from gives 13.25 mV of error at ss_cold, and +10 mV gives
+3.75 mV, so the CMFB's accuracy at the strobe enters the threshold budget.
+
 Bias
 ----
 
@@ -51,21 +82,45 @@ devices in series draw 25 nA to 75 nA.
 against 0.13 V to 0.19 V on M1, which added about 20%. A cascode biased from the VCMI replica
 holds its drain near 0.2 V.
 
-**bias_startup does not exercise the start-up circuit.** In simulation the beta multiplier
+**bias_startup did not exercise the start-up circuit.** In simulation the beta multiplier
 leaves the zero state on its own during the ramp, and removing the start-up device left the
-figures unchanged. With 20 MOhm leakage paths added from NG to VSS and from PG to VDD in a
-scratch copy, the core stayed off without the start-up device and started at every corner with
-it. The bench as committed cannot catch a start-up fault. That is an open item.
+figures unchanged. With 20 MOhm leakage from NG to VSS and from PG to VDD the core stays off
+without the start-up device. The bench now carries these two leakage paths, so the ramp relies
+on the start-up circuit, and it starts at every corner on both ramps (1.27 uA to 2.04 uA).
+
+**Kicks from the cyclic steps stopped the channel run at the bias.** A channel run stopped
+with 'timestep too small' at the start of a cyclic step, with ngspice naming the bias core's
+PMOS gate. The C1 and C3 plates switch to VCMI every cyclic phase, and the kick reached PG
+through the VCMI replica's mirror. PG and NG now have 0.6 pF of MIM decoupling each.
+
+Integrator
+----------
+
+**The integrator loop oscillated near 60 MHz.** In the first channel runs the outputs rang at
+about 70 MHz with 100 mV of amplitude, in reset and in counting, from the supply ramp on. The
+switch on-resistance in the feedback path (an NMOS and a TG of 0.5 um, about 5 kOhm with C1's
+0.6 pF) put a pole at about 50 MHz, close to the loop crossover of about 60 MHz (int_loop:
+57.6 degrees with the output common mode 388 mV off, so only a rough figure). The ringing also
+made each phase take several hundred time points. The switches in the feedback and summing paths
+are now 1 um to 2 um wide, and 0.3 pF between the outputs brings the counting loop down towards
+20 MHz.
 
 Channel simulation
 ------------------
 
 **Step control.** The first channel deck used ``.tran 1n``, which also caps the step at 1 ns,
-and ran about 1.5 s of ngspice a phase with reltol 1e-4. Most of the time goes into device
-evaluation (327 s of 365 s in a profiled run), with about 110 time points a phase, 76 of them in
-the 15 ns around each phase boundary. The channel decks now use a 20 ns step cap with
-reltol 1e-3, chgtol 1e-13 and trtol 10, which cut the time by about five. The comparators' two
-regenerations a phase cost about a third of the remaining time.
+and ran more than 2 s of ngspice a phase. Most of the time goes into device evaluation (327 s of
+365 s in a profiled run), so the cost is set by time points and Newton iterations, not by the
+matrix. With the clock generator replaced by ideal sources the same integrator ran three times
+faster, and the comparators' regenerations add about half again, because each phase boundary
+carries some 25 gate transitions in the clock generator alone. The channel decks now cap the step
+at 50 ns and use reltol 5e-4, which gives about 6 s of ngspice a phase on a loaded machine.
+
+**Timestep too small at the strobe with loose tolerances.** With reltol 1e-3, and sooner with
+chgtol 1e-13 and trtol 10, the integrator benches stopped at a strobe edge with 'timestep too
+small' and ngspice named the reference node (vrefp). Without the comparators, or with the
+reference fed through 1 Ohm instead of the bench's 100 Ohm, the same deck ran. reltol 5e-4
+passes the same point, and ``rshunt=1e12`` is set for every run.
 
 **A missing d_cosim library hangs ngspice.** A deck copied out of signoff's run folder kept
 the relative link to the sequencer's vvp file. ngspice did not fail but slept. The benches name
@@ -74,3 +129,12 @@ the file through ``$ROOT``, and signoff links it into each run folder.
 **Clock generator polarity.** In the first clock generator the late phase was taken one
 inverter too early, so P1 and P2 were inverted and both stayed high during reset. The chain is
 now NAND, early phase, complement, late phase, complement.
+
+**xschem's exit code.** xschem exits with 10 when an instance name repeats or when a symbol's pin
+directions differ from the schematic's, and still writes the netlist. The schematics now give
+every label its own name and every supply pin the direction inout, and ``scripts/netlist.tcl``
+fails on any non-zero exit.
+
+**Kit selection in xschem.** The kit's xschemrc takes the process from ``$PDK``, which the
+machine sets to another kit. The symbol path of the project was then never appended and the OTA
+came out as a missing subcircuit. ``scripts/netlist.tcl`` sets ``PDK=ihp-sg13g2``.

@@ -3,7 +3,8 @@ namespace eval loop {}
 
 # Insert zero-volt sources at the OTA inputs of integrator_core (XPO, XNO are the
 # OTA side) and at the gates on the CMFB sense net of ota (cmfb_gate is the gate
-# side). Their AC values are the parameters acp, acn and acc.
+# side), with AC values acp, acn and acc, and current sources into the OTA side of
+# each break with AC values aip, ain and aci, for double injection.
 proc loop::break_netlist {text} {
     set out {}
     set cell {}
@@ -18,7 +19,8 @@ proc loop::break_netlist {text} {
                 error "XOTA inputs are not XP and XN: $line"
             }
             set line [join [lreplace $words 3 4 XPO XNO]]
-            lappend out "Vloopp XPO XP dc 0 ac {acp}" "Vloopn XNO XN dc 0 ac {acn}"
+            lappend out "Vloopp XPO XP dc 0 ac {acp}" "Vloopn XNO XN dc 0 ac {acn}" \
+                "Iloopp 0 XPO dc 0 ac {aip}" "Iloopn 0 XNO dc 0 ac {ain}"
             incr ota_broken
         }
         if {$cell eq "ota" && [regexp -nocase {^x\S*\s+\S+\s+cmfb\s+\S+\s+\S+\s+sg13_lv_[np]mos} $line]} {
@@ -27,7 +29,9 @@ proc loop::break_netlist {text} {
             incr cmfb_gates
         }
         if {[regexp -nocase {^\.ends} $line]} {
-            if {$cell eq "ota" && $cmfb_gates} { lappend out "Vloopc cmfb_gate cmfb dc 0 ac {acc}" }
+            if {$cell eq "ota" && $cmfb_gates} {
+                lappend out "Vloopc cmfb_gate cmfb dc 0 ac {acc}" "Iloopc 0 cmfb_gate dc 0 ac {aci}"
+            }
             set cell {}
         }
         lappend out $line

@@ -11,13 +11,13 @@ proc case_text {name} {
 
 test loop_breaks_ota_inputs {
     set text [loop::break_netlist [case_text netlist_core.spice]]
-    list [regexp -line {^XOTA VDD VSS XPO XNO OUTP OUTN} $text] [regexp -line {^Vloopp XPO XP dc 0 ac \{acp\}$} $text] [regexp -line {^Vloopn XNO XN dc 0 ac \{acn\}$} $text]
-} {1 1 1}
+    list [regexp -line {^XOTA VDD VSS XPO XNO OUTP OUTN} $text] [regexp -line {^Vloopp XPO XP dc 0 ac \{acp\}$} $text] [regexp -line {^Vloopn XNO XN dc 0 ac \{acn\}$} $text] [regexp -line {^Iloopp 0 XPO dc 0 ac \{aip\}$} $text]
+} {1 1 1 1}
 
 test loop_breaks_cmfb_gates_only {
     set text [loop::break_netlist [case_text netlist_core.spice]]
-    list [regexp -all -line {^XMTOP\S+ source_\S+ cmfb_gate VDD} $text] [regexp -line {^XMS2N cmfb P1} $text] [regexp -line {^XC2P OUTP cmfb } $text] [regexp -line {^Vloopc cmfb_gate cmfb dc 0 ac \{acc\}$} $text]
-} {2 1 1 1}
+    list [regexp -all -line {^XMTOP\S+ source_\S+ cmfb_gate VDD} $text] [regexp -line {^XMS2N cmfb P1} $text] [regexp -line {^XC2P OUTP cmfb } $text] [regexp -line {^Vloopc cmfb_gate cmfb dc 0 ac \{acc\}$} $text] [regexp -line {^Iloopc 0 cmfb_gate dc 0 ac \{aci\}$} $text]
+} {2 1 1 1 1}
 
 test loop_needs_ota_instance {
     catch {loop::break_netlist [string map {XOTA XAMP} [case_text netlist_core.spice]]}

@@ -186,3 +186,11 @@ C {lab_pin.sym} 1100 320 0 0 {name=l87 lab=IBOTA}
 C {lab_pin.sym} 1100 380 0 0 {name=l88 lab=VSS}
 T {NG and PG run to every mirror, VCMI and IBOTA
 leave the cell for the integrator and the OTA} 300 440 0 0 0.2 0.2 {}
+T {core gate decoupling against the switched loads on VCMI and VDD} 3400 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 450 0 0 {name=CPG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 420 0 0 {name=l901 lab=VDD}
+C {lab_pin.sym} 3400 480 0 0 {name=l902 lab=PG}
+C {sg13g2_pr/cap_cmim.sym} 3550 450 0 0 {name=CNG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 3550 420 0 0 {name=l903 lab=NG}
+C {lab_pin.sym} 3550 480 0 0 {name=l904 lab=VSS}
+T {0.6p each holds PG and NG through the kicks of the cyclic steps} 3400 530 0 0 0.2 0.2 {}
