@@ -21,39 +21,64 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin0/2}
 + v(xdut.p2) v(xdut.clko) v(xdut.cyc) v(xdut.stb) v(xdut.p1e)
 .tran 10n {tstop} 0 50n
 
-.meas tran word1 find v(word) at={t0 + 97*tphase}
-.meas tran word2 find v(word) at={t0 + 145*tphase}
-.meas tran word3 find v(word) at={t0 + 193*tphase}
-.meas tran word4 find v(word) at={t0 + 241*tphase}
-.meas tran word5 find v(word) at={t0 + 289*tphase}
-.meas tran word6 find v(word) at={t0 + 337*tphase}
-.meas tran word7 find v(word) at={t0 + 385*tphase}
-.meas tran valid7 find v(valid) at={t0 + 385*tphase}
-.meas tran idd avg i(vdd) from={t0 + 48*tphase} to={t0 + 384*tphase}
-.meas tran irefp avg i(vrefp) from={t0 + 48*tphase} to={t0 + 384*tphase}
-.meas tran irefn avg i(vrefn) from={t0 + 48*tphase} to={t0 + 384*tphase}
-.meas tran icm avg i(vcm) from={t0 + 48*tphase} to={t0 + 384*tphase}
-* order at the boundary into the first cyclic step of conversion 1 (phase 35 is a P2 phase):
-* the old phase ends, CLKO rises and the mode changes, STB fires, the next phase starts
-.param tcyc={t0 + 84*tphase}
-.meas tran t_old_end when v(xdut.p2)={vdd/2} fall=1 from={tcyc - 5n} to={tcyc + 40n}
-.meas tran t_clko when v(xdut.clko)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
-.meas tran t_mode when v(xdut.cyc)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
-.meas tran t_strobe when v(xdut.stb)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
-.meas tran t_new_start when v(xdut.p1e)={vdd/2} rise=1 from={tcyc - 5n} to={tcyc + 40n}
-.meas tran outcm avg par('(v(xdut.outp) + v(xdut.outn))/2') from={t0 + 200*tphase} to={t0 + 212*tphase}
+.csparam t0_c={t0}
+.csparam tphase_c={tphase}
+.csparam half={vdd/2}
 
+* Every measure runs in the control block: a .meas card makes ngspice run the deck a
+* second time, and the second run gets no sequencer, because a vvp simulation loads once.
 .control
 run
+
+* code after each measured conversion, read in the middle of VALID
+let at1 = t0_c + 97*tphase_c
+meas tran word1 find v(word) at=$&at1
 let code1 = word1 - 4096*(word1 gt 2047.5)
+let at2 = t0_c + 145*tphase_c
+meas tran word2 find v(word) at=$&at2
 let code2 = word2 - 4096*(word2 gt 2047.5)
+let at3 = t0_c + 193*tphase_c
+meas tran word3 find v(word) at=$&at3
 let code3 = word3 - 4096*(word3 gt 2047.5)
+let at4 = t0_c + 241*tphase_c
+meas tran word4 find v(word) at=$&at4
 let code4 = word4 - 4096*(word4 gt 2047.5)
+let at5 = t0_c + 289*tphase_c
+meas tran word5 find v(word) at=$&at5
 let code5 = word5 - 4096*(word5 gt 2047.5)
+let at6 = t0_c + 337*tphase_c
+meas tran word6 find v(word) at=$&at6
 let code6 = word6 - 4096*(word6 gt 2047.5)
+let at7 = t0_c + 385*tphase_c
+meas tran word7 find v(word) at=$&at7
 let code7 = word7 - 4096*(word7 gt 2047.5)
+meas tran valid7 find v(valid) at=$&at7
+
+* supply and reference power over the seven measured conversions
+let from = t0_c + 48*tphase_c
+let to = t0_c + 384*tphase_c
+meas tran idd avg i(vdd) from=$&from to=$&to
+meas tran irefp avg i(vrefp) from=$&from to=$&to
+meas tran irefn avg i(vrefn) from=$&from to=$&to
+meas tran icm avg i(vcm) from=$&from to=$&to
 let power = -1e6*(vdd_c*idd + (vcm_c + 0.25)*irefp + (vcm_c - 0.25)*irefn + vcm_c*icm)
+
+* output common mode in the counting phases of conversion 4
+let common = (v(xdut.outp) + v(xdut.outn))/2
+let from = t0_c + 200*tphase_c
+let to = t0_c + 212*tphase_c
+meas tran outcm avg common from=$&from to=$&to
 let cm_error = 1000*(outcm - vcm_c)
+
+* order at the boundary into the first cyclic step of conversion 1 (phase 35 is a P2 phase):
+* the old phase ends, CLKO rises and the mode changes, STB fires, the next phase starts
+let from = t0_c + 84*tphase_c - 5e-9
+let to = t0_c + 84*tphase_c + 40e-9
+meas tran t_old_end when v(xdut.p2)=$&half fall=1 from=$&from to=$&to
+meas tran t_clko when v(xdut.clko)=$&half rise=1 from=$&from to=$&to
+meas tran t_mode when v(xdut.cyc)=$&half rise=1 from=$&from to=$&to
+meas tran t_strobe when v(xdut.stb)=$&half rise=1 from=$&from to=$&to
+meas tran t_new_start when v(xdut.p1e)=$&half rise=1 from=$&from to=$&to
 let clko_lead = 1e9*(t_strobe - t_clko)
 let gap_a = t_clko - t_old_end
 let gap_b = t_mode - t_old_end
@@ -62,6 +87,7 @@ let gap_d = t_new_start - t_strobe
 let first = (gap_a lt gap_b)*gap_a + (gap_a ge gap_b)*gap_b
 let second = (gap_c lt gap_d)*gap_c + (gap_c ge gap_d)*gap_d
 let order = 1e9*((first lt second)*first + (first ge second)*second)
+
 echo "vin1 = -0.45"
 echo "vin2 = -0.3"
 echo "vin3 = -0.15"
