@@ -10,21 +10,18 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin/2})
 .tran 10n {tstop} 0 50n
 
 .csparam vin_c={vin}
-
 .csparam t0_c={t0}
 .csparam tphase_c={tphase}
 
 .control
 run
-let at_1 = t0_c + 49*tphase_c
-meas tran word1 find v(word) at=$&at_1
-let at_2 = t0_c + 49*tphase_c
-meas tran valid1 find v(valid) at=$&at_2
+let at = t0_c + 49*tphase_c
+meas tran word1 find v(word) at=$&at
+meas tran valid1 find v(valid) at=$&at
 let code = word1 - 4096*(word1 gt 2047.5)
 let valid = valid1/vdd_c
 echo "input_v = $&vin_c"
 echo "code = $&code"
 echo "valid = $&valid"
-rusage totaltime
 .endc
 .end

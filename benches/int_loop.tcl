@@ -38,8 +38,10 @@ Cinp inp 0 2p
 Cinn inn 0 2p
 Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibota outp outn p1 p1b p2 p2b p1e p1eb p2e p2eb
 + res cnt 0 0 dh dhb dl dlb integrator_core
-Xhigh vdd 0 outp outn vrefp vrefn stb qh qhb comparator
-Xlow vdd 0 outp outn vrefn vrefp stb ql qlb comparator
+* The comparators load the outputs with their strobe held high: their decisions are not
+* used here, and their regenerations stopped the settling run at the cold corners.
+Xhigh vdd 0 outp outn vrefp vrefn vdd qh qhb comparator
+Xlow vdd 0 outp outn vrefn vrefp vdd ql qlb comparator
 Cqh qh 0 20f
 Cql ql 0 20f
 }

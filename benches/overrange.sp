@@ -10,16 +10,15 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin1/2} {tin2} {vcm - vin1/2} {tin2 + 10n} {
 .save v(valid) v(word)
 .tran 10n {tstop} 0 50n
 
-
 .csparam t0_c={t0}
 .csparam tphase_c={tphase}
 
 .control
 run
-let at_1 = t0_c + 49*tphase_c
-meas tran word1 find v(word) at=$&at_1
-let at_2 = t0_c + 97*tphase_c
-meas tran word2 find v(word) at=$&at_2
+let at1 = t0_c + 49*tphase_c
+meas tran word1 find v(word) at=$&at1
+let at2 = t0_c + 97*tphase_c
+meas tran word2 find v(word) at=$&at2
 let code_high = word1 - 4096*(word1 gt 2047.5)
 let code_low = word2 - 4096*(word2 gt 2047.5)
 echo "code_high = $&code_high"

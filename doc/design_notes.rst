@@ -122,6 +122,13 @@ small' and ngspice named the reference node (vrefp). Without the comparators, or
 reference fed through 1 Ohm instead of the bench's 100 Ohm, the same deck ran. reltol 5e-4
 passes the same point, and ``rshunt=1e12`` is set for every run.
 
+**A .meas card ran the channel twice, the second time without its sequencer.** With .meas
+cards in the netlist and ``run`` in the control block, ngspice ran the transient twice. Icarus'
+vvp simulation loads only once in a process, so the second run reported 'This VVP simulation has
+already run' and 'mismatched XSPICE/co-simulator input counts: 4/0', left every mode output
+undriven, and its figures replaced the first run's. The floating OTA inputs then drifted to the
+output level. The channel decks now measure only in the control block.
+
 **A missing d_cosim library hangs ngspice.** A deck copied out of signoff's run folder kept
 the relative link to the sequencer's vvp file. ngspice did not fail but slept. The benches name
 the file through ``$ROOT``, and signoff links it into each run folder.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# One conversion at the typical corner: input, code and ngspice time
+# One conversion at the typical corner: input, code and wall time
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 cd $root
@@ -17,7 +17,6 @@ set text [read $handle]
 close $handle
 set figures [measure::figures $text]
 if {[measure::number $figures valid] != 1} { error "VALID was not high when the code was read" }
-if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} { error "ngspice reported no analysis time" }
 puts [format "input %.4f V, code %d, expected %.1f" [measure::number $figures input_v] \
     [expr {round([measure::number $figures code])}] [expr {[measure::number $figures input_v] * 4096}]]
-puts [format "ngspice %.0f s for start-up, reset and one conversion (%d s wall)" $seconds $wall]
+puts "wall time $wall s for the supply ramp, 12 reset phases and one conversion (62 phases)"
