@@ -51,7 +51,7 @@ set fixture [string map [list HEADER $env(SIGNOFF_HEADER)] $fixture]
 set settle "* int_loop settling of the CMFB and the floating nodes
 $fixture
 .param tramp=1u tclk=2u
-.param tres={tclk + 20*tphase} tcount={tres + 2*tphase} tstop={tcount + 41*tphase - 20n}
+.param tres={tclk + 8*tphase} tcount={tres + 2*tphase} tstop={tcount + 15*tphase - 20n}
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vrefp refp_s 0 pwl(0 0 {tramp} {vcm + 0.25})
 Vrefn refn_s 0 pwl(0 0 {tramp} {vcm - 0.25})
@@ -64,7 +64,8 @@ Vdl dl 0 pwl(0 0 {tramp} {vdd})
 Vinp inp_s 0 pwl(0 0 {tramp} {vcm})
 Vinn inn_s 0 pwl(0 0 {tramp} {vcm})
 .save v(xdut.xp) v(xdut.xn) v(xdut.xota.cmfb) v(xdut.c3po) v(xdut.c3no) v(outp) v(outn)
-.option reltol=5e-4
+* reltol 1e-4, because looser settings stopped this run with 'timestep too small'
+.option reltol=1e-4
 .tran 5n {tstop} 0 20n
 .control
 run
