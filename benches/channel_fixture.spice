@@ -14,14 +14,9 @@ Vcm cm_s 0 pwl(0 0 {tramp} {vcm})
 Rrefp refp_s vrefp 100
 Rrefn refn_s vrefn 100
 Rcm cm_s vcm 100
-* 1 Ohm in series with each bench capacitor keeps the matrix well conditioned when ngspice
-* cuts its step: an ideal 10 pF at a femtosecond step swamps every other conductance.
-Crefp vrefp refp_esr 10p
-Crefn vrefn refn_esr 10p
-Ccm vcm cm_esr 10p
-Rrefp_esr refp_esr 0 1
-Rrefn_esr refn_esr 0 1
-Rcm_esr cm_esr 0 1
+Crefp vrefp 0 10p
+Crefn vrefn 0 10p
+Ccm vcm 0 10p
 
 * clock and reset
 Vclk clk_s 0 pulse(0 {vdd} {tclk} 2n 2n {tphase - 2n} {2*tphase})
@@ -31,10 +26,8 @@ Vrst rst_n 0 pwl(0 0 {tclk + nreset*tphase + 50n} 0 {tclk + nreset*tphase + 52n}
 * sensor: each side through 20k with 2p to ground, driven from inp_s and inn_s
 Rinp inp_s inp 20k
 Rinn inn_s inn 20k
-Cinp inp inp_esr 2p
-Cinn inn inn_esr 2p
-Rinp_esr inp_esr 0 1
-Rinn_esr inn_esr 0 1
+Cinp inp 0 2p
+Cinn inn 0 2p
 
 Xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n valid
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 channel

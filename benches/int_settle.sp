@@ -46,9 +46,10 @@ Cinn inn 0 2p
 Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibota outp outn p1 p1b p2 p2b p1e p1eb p2e p2eb
 + res cnt 0 0 dh dhb dl dlb integrator_core
 
-* next stage: both comparators
-Xhigh vdd 0 outp outn vrefp vrefn stb qh qhb comparator
-Xlow vdd 0 outp outn vrefn vrefp stb ql qlb comparator
+* next stage: both comparators, as load with their strobe held high, because their
+* regenerations stopped this run with 'timestep too small' at the cold corners
+Xhigh vdd 0 outp outn vrefp vrefn vdd qh qhb comparator
+Xlow vdd 0 outp outn vrefn vrefp vdd ql qlb comparator
 Cqh qh 0 20f
 Cql ql 0 20f
 
@@ -62,9 +63,9 @@ Cql ql 0 20f
 .csparam vcm_c={vcm}
 .csparam half={vdd/2}
 
-* coarse steps up to the measured phase, then reltol 1e-5 for its 60 uV band
+* reltol 1e-4 up to the measured phase, then 1e-5 for its 60 uV band
 .control
-option reltol=5e-4
+option reltol=1e-4
 stop when time > $&tfine
 run
 delete all

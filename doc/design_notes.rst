@@ -116,11 +116,16 @@ faster, and the comparators' regenerations add about half again, because each ph
 carries some 25 gate transitions in the clock generator alone. The channel decks now cap the step
 at 50 ns and use reltol 5e-4, which gives about 6 s of ngspice a phase on a loaded machine.
 
-**Timestep too small at the strobe with loose tolerances.** With reltol 1e-3, and sooner with
-chgtol 1e-13 and trtol 10, the integrator benches stopped at a strobe edge with 'timestep too
-small' and ngspice named the reference node (vrefp). Without the comparators, or with the
-reference fed through 1 Ohm instead of the bench's 100 Ohm, the same deck ran. reltol 5e-4
-passes the same point, and ``rshunt=1e12`` is set for every run.
+**Timestep too small at a phase boundary (open).** Channel and integrator runs stop at phase
+boundaries with 'timestep too small', and ngspice names a reference node of the bench (vrefp,
+vcm) or no node at all. The failure is chaotic: any small change moves it or removes it at that
+point (1 Ohm in series with the reference capacitor, ideal ladder resistors, ideal tap
+capacitors, trapezoidal integration), and it came back elsewhere. Series resistance on all bench
+capacitors did not remove it from int_settle at ss_cold and ff_cold, so it is not only the
+conditioning of the 10 pF capacitors. The block benches, where the comparators serve only as
+load, now hold their strobe high and run at reltol 1e-4. The channel runs still stop (at 70 us
+at tt, ss_hot and ff_cold, after two right codes, and at 19.7 us at ss_cold), so their rows
+stand in ``signoff/pending``. ``rshunt=1e12`` is set for every run.
 
 **A .meas card ran the channel twice, the second time without its sequencer.** With .meas
 cards in the netlist and ``run`` in the control block, ngspice ran the transient twice. Icarus'

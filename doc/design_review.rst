@@ -59,8 +59,9 @@ Serious findings
      - Ten channel runs at 12 minutes each would take CI past 30 minutes.
      - serious
      - One conversion is timed by ``make convert``, and the channel decks use the step
-       control recorded in ``doc/design_notes.rst``.
-     - ``make convert`` prints the ngspice time, and CI prints the wall time of each
+       control recorded in ``doc/design_notes.rst``. The budget is not met yet: about
+       10 minutes a conversion on a loaded machine (``doc/runs.rst``).
+     - ``make convert`` prints the wall time, and CI prints the wall time of each
        sign-off run.
    * - R7
      - The switched-capacitor CMFB leaves its sense node without a DC path, so .op puts the
@@ -146,5 +147,7 @@ Second review
      - The order at every phase boundary is: the old phase falls (early phase first), CLKO
        rises and the mode outputs change, STB fires, the next phase rises. The gap detector
        in clockgen makes CLKO and STB inside the gap.
-     - channel_dc prints ``order_margin_ns`` (the smallest of the four steps) at every
-       corner at the boundary into the first cyclic step, and a goal holds it above zero.
+     - channel_dc prints ``order_margin_ns`` (the smallest of the four steps) and
+       ``clko_lead_ns`` at every corner, at the boundary into the first cyclic step. They
+       are printed beside the rows and gate nothing, because a goal can bound only a row's
+       figure.

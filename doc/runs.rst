@@ -41,7 +41,9 @@ Overrange
 ``make overrange`` converts +0.55 V and -0.55 V on transistors at the typical corner and
 expects +2047 and -2048.
 
-OVERRANGE_RESULT
+The run of this landing gave +2047 at +0.55 V and -2048 at -0.55 V, so the raw word is clamped
+and does not wrap. The run took two conversions after the reset phases and finished without a
+simulator stop.
 
 One conversion and its CPU time
 -------------------------------
@@ -50,4 +52,8 @@ One conversion and its CPU time
 corner, and prints the code with the ngspice time of the run. The budget of design-review
 finding R6 is 60 s of ngspice for one conversion.
 
-CONVERT_RESULT
+The run of this landing converted 0.2 V to code 820 (ideal 819.2). It took 13 minutes of wall
+time for 62 phases (the supply ramp, 12 reset phases and 50 phases of conversion) on a machine
+that ran eight other simulations, about 12 s a phase or 10 minutes a conversion, far over the
+60 s budget. The channel decks use reltol 5e-4 and a 50 ns step cap. The profile and what was
+tried are in ``doc/design_notes.rst``, and the miss stands in ``signoff/pending``.

@@ -39,7 +39,33 @@ capacitors of a pair drops out of the differential transfer.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic simulation (no layout is drawn yet, and nothing is from
+the model). The figures come from `signoff run signoff/birca.toml` in `.ci/run`, except the two
+phase margins and the settling time, whose benches were changed after that run and were rerun
+at all four corners with `signoff sim`. Limits are the specification's. Rows that are not met
+stand in `signoff/pending` with their reasons.
+
+| Row | Figure | Limit | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| transfer_typical | not measured: the run stops at 70.6 us after two right codes (-1845, -1230) | at most 4 LSB | tt | schematic | signoff run |
+| transfer_error | not measured: the runs stop at every corner | at most 4 LSB | all | schematic | signoff run |
+| power | not measured: the run stops early (52.6 uW over the part that ran) | at most 120 uW | tt | schematic | signoff run |
+| ota_gain | 75.38 dB | at least 66 dB | ss_hot | schematic | signoff run (ota_ac) |
+| settling | 323.6 ns (sensor node within 127 uV at 350 ns) | at most 350 ns | ss_hot | schematic | signoff sim int_settle, four corners |
+| phase_margin | 85.63 deg | at least 60 deg | ff_cold | schematic | signoff sim int_loop, four corners |
+| cm_phase_margin | 87.32 deg | at least 60 deg | ff_cold | schematic | signoff sim int_loop, four corners |
+| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | signoff run (bias_startup) |
+| comparator_threshold | 20.25 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | signoff run (comp_threshold) |
+| sampling_pair_mismatch (stretch) | not measured: both channel runs stop | at most 1 LSB | tt | schematic | signoff run (cs_mismatch) |
+| sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
+| sequencer_bench, sequencer_reset, flow rows | not built | | | | |
+
+Other figures of the same runs: VCMI 0.164 V to 0.217 V and bias power 6.4 uW to 12.1 uW
+(bias_startup); OTA power 35.2 uW to 44.6 uW and output common mode within 6.3 mV of VCM
+(ota_ac); loop crossover 13.5 MHz to 18.5 MHz differential and 8.4 MHz to 10.2 MHz common mode
+(int_loop). The planted comparator fault is caught by comparator_threshold. `make overrange`
+gave +2047 at +0.55 V and -2048 at -0.55 V, and `make convert` gave code 820 for 0.2 V
+(ideal 819.2), both at tt (see `doc/runs.rst`).
 
 ## Setting up
 
