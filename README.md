@@ -40,10 +40,9 @@ capacitors of a pair drops out of the differential transfer.
 ## Results
 
 Every figure below is from schematic simulation (no layout is drawn yet, and nothing is from
-the model). The figures come from `signoff run signoff/birca.toml` in `.ci/run`, except the two
-phase margins and the settling time, whose benches were changed after that run and were rerun
-at all four corners with `signoff sim`. Limits are the specification's. Rows that are not met
-stand in `signoff/pending` with their reasons.
+the model). The figures come from the `signoff run signoff/birca.toml` of `.ci/run` on a fresh
+clone of this landing, which ended in SIGNOFF OPEN after 2299 s. Limits are the
+specification's. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -51,9 +50,9 @@ stand in `signoff/pending` with their reasons.
 | transfer_error | not measured: the runs stop at every corner | at most 4 LSB | all | schematic | signoff run |
 | power | not measured: the run stops early (52.6 uW over the part that ran) | at most 120 uW | tt | schematic | signoff run |
 | ota_gain | 75.38 dB | at least 66 dB | ss_hot | schematic | signoff run (ota_ac) |
-| settling | 323.6 ns (sensor node within 127 uV at 350 ns) | at most 350 ns | ss_hot | schematic | signoff sim int_settle, four corners |
-| phase_margin | 85.63 deg | at least 60 deg | ff_cold | schematic | signoff sim int_loop, four corners |
-| cm_phase_margin | 87.32 deg | at least 60 deg | ff_cold | schematic | signoff sim int_loop, four corners |
+| settling | 323.6 ns (sensor node within 127 uV at 350 ns) | at most 350 ns | ss_hot | schematic | signoff run (int_settle) |
+| phase_margin | 85.63 deg | at least 60 deg | ff_cold | schematic | signoff run (int_loop) |
+| cm_phase_margin | 87.32 deg | at least 60 deg | ff_cold | schematic | signoff run (int_loop) |
 | bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | signoff run (bias_startup) |
 | comparator_threshold | 20.25 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | signoff run (comp_threshold) |
 | sampling_pair_mismatch (stretch) | not measured: both channel runs stop | at most 1 LSB | tt | schematic | signoff run (cs_mismatch) |
