@@ -1,7 +1,7 @@
 # BIRCA: every run is a Tcl script behind a target
 TCLSH ?= tclsh
 
-.PHONY: all netlists rtl convert test unit signoff overrange comparator-nominal clean
+.PHONY: all netlists rtl convert test unit signoff overrange comparator-nominal yield clean
 
 all: netlists rtl
 
@@ -24,6 +24,9 @@ test: all unit signoff
 
 overrange: all
 	$(TCLSH) scripts/overrange.tcl
+
+yield: all
+	$(TCLSH) scripts/yield.tcl
 
 comparator-nominal: netlists
 	$(TCLSH) scripts/comparator_nominal.tcl

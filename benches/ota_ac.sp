@@ -1,27 +1,35 @@
 * ota_ac: OTA DC gain with its switched-capacitor CMFB settled
 
-.param ib=2u
 .param coarse={vdd-0.45} fine=0 rhold=1e12
 .param vhold={coarse+fine*1e-6}
 .param cload=0.6p cfb=1.2p cvg=1.2p
 .param acd=0.5 acg=0 acf=0 cforce=1e-18 cshort=1e-18
 .param pulsed=1
+.param servo_gain=0.01 servo_c=20p
 .param period=813.8n phase=406.9n gap=10n edge=1n
 
 Xdut VDD 0 INP INN OUTP OUTN VCM IB P1 P1B P2 P2B ota
 
-* supply, reference current and VCM
+* supply, VCM, and the bias cell for IB and VCMI at the corner
 Vdd VDD 0 {vdd}
-Ib IB 0 {ib}
+Xbias VDD 0 IB VCMI bias
 Vcm vcm_src 0 {vdd/2}
 Rcm vcm_src VCM 100
 Ccm VCM 0 10p
 
-* inputs at VCMI
-Vinp inp_src 0 dc 0.2 ac {acd}
-Vinn inn_src 0 dc 0.2 ac {acd} 180
-Rinp inp_src INP 1k
-Rinn inn_src INN 1k
+* Inputs at VCMI, split by the servo. The servo holds the differential output at DC so
+* that input offset cannot rail it. It is fast and weak while the CMFB settles, and for
+* the held operating point and the AC runs it is strong at DC with a corner near 1e-10 Hz,
+* so it takes under 1e-5 of the loop gain at 1 Hz, where the gain is read.
+Eservo servo_src 0 OUTP OUTN {-servo_gain}
+Rservo servo_src servo 1meg
+Cservo servo 0 {servo_c}
+Einp inp_src VCMI servo 0 0.5
+Einn inn_src VCMI servo 0 -0.5
+Vinp inp_ac inp_src dc 0 ac {acd}
+Vinn inn_ac inn_src dc 0 ac {acd} 180
+Rinp inp_ac INP 1k
+Rinn inn_ac INN 1k
 
 * clock phases; pulsed=0 holds P1 asserted for the small-signal runs
 Vp1 p1_src 0 pulse({(1-pulsed)*vdd} {vdd} {gap} {edge} {edge} {phase-gap-2*edge} {period})
@@ -56,7 +64,7 @@ Vforce force 0 dc 0 ac {acf}
 Cforcep force OUTP {cforce}
 Cforcen force OUTN {cforce}
 
-.save v(OUTP) v(OUTN) v(VCM) v(VDD) v(xdut.cmfb) i(Vdd) i(Vshort)
+.save v(OUTP) v(OUTN) v(VCM) v(VDD) v(VCMI) v(servo) v(xdut.cmfb) i(Vdd) i(Vshort)
 
 .control
 * settle the CMFB with the clocks running, ending late in P1 of the 21st period
@@ -64,6 +72,7 @@ tran 0.5n 16.67u 0 2n
 let last = length(time) - 1
 let vsense = v(xdut.cmfb)[last]
 let cm_tran_mv = ((v(OUTP)[last] + v(OUTN)[last]) / 2 - v(VCM)[last]) * 1e3
+* OTA and bias cell together
 meas tran supply_current avg i(Vdd) from=15.856u to=16.67u
 let power_uw = -supply_current * v(VDD)[last] * 1e6
 echo "power_uw = $&power_uw"
@@ -81,6 +90,8 @@ set source_coarse = "$&coarse"
 set source_fine = "$&fine"
 alterparam rhold = 6.8meg
 alterparam pulsed = 0
+alterparam servo_gain = 1
+alterparam servo_c = 1e4
 repeat 5
   alterparam coarse = $source_coarse
   alterparam fine = $source_fine
@@ -93,7 +104,13 @@ repeat 5
   set source_fine = "$&fine"
 end
 let out_cm_error_mv = ((v(OUTP) + v(OUTN)) / 2 - v(VCM)) * 1e3
+let out_diff_mv = (v(OUTP) - v(OUTN)) * 1e3
+let servo_mv = v(servo) * 1e3
+let vcmi_mv = v(VCMI) * 1e3
 echo "out_cm_error_mv = $&out_cm_error_mv"
+echo "out_diff_mv = $&out_diff_mv"
+echo "servo_mv = $&servo_mv"
+echo "vcmi_mv = $&vcmi_mv"
 
 * differential gain, integrator load
 ac dec 20 0.1 1g

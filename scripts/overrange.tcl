@@ -9,8 +9,9 @@ exec signoff sim signoff/birca.toml overrange --corner tt -j 1 --out $out >@stdo
 set logs [glob -nocomplain $out/spec/overrange/*/run.log]
 if {[llength $logs] != 1} { error "expected one run log under $out, found [llength $logs]" }
 set handle [open [lindex $logs 0]]
-set figures [measure::figures [read $handle]]
+set text [read $handle]
 close $handle
+set figures [measure::figures $text]
 
 set high [expr {round([measure::number $figures code_high])}]
 set low [expr {round([measure::number $figures code_low])}]
@@ -20,4 +21,4 @@ if {$high != 2047 || $low != -2048} {
     puts "overrange FAILED"
     exit 1
 }
-puts "overrange passed"
+puts "overrange passed, [format %.0f [measure::cpu_seconds $text]] s of ngspice CPU"
