@@ -106,5 +106,7 @@ echo "power_uw = $&power"
 echo "out_cm_error_mv = $&cm_error"
 echo "clko_lead_ns = $&clko_lead"
 echo "order_margin_ns = $&order"
+* ngspice CPU seconds of the run
+rusage trantime
 .endc
 .end

@@ -23,5 +23,7 @@ let valid = valid1/vdd_c
 echo "input_v = $&vin_c"
 echo "code = $&code"
 echo "valid = $&valid"
+* ngspice CPU seconds of the run
+rusage trantime
 .endc
 .end

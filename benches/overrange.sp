@@ -23,5 +23,7 @@ let code_high = word1 - 4096*(word1 gt 2047.5)
 let code_low = word2 - 4096*(word2 gt 2047.5)
 echo "code_high = $&code_high"
 echo "code_low = $&code_low"
+* ngspice CPU seconds of the run
+rusage trantime
 .endc
 .end
