@@ -10,6 +10,3 @@ close $handle
 set inputs [measure::series $figures vin 7]
 set codes [measure::series $figures code 7]
 puts "transfer_error_lsb = [format %.3f [measure::transfer_error $inputs $codes]]"
-set handle [open $log]
-puts "cpu_s = [format %.0f [measure::cpu_seconds [read $handle]]]"
-close $handle

@@ -29,6 +29,13 @@ Rinn inn_s inn 20k
 Cinp inp 0 2p
 Cinn inn 0 2p
 
+* Simulator breakpoints every 0.25 ns for the 15 ns after each clock edge. The edges that the clock
+* generator and the comparators make inside the channel are marked by no source, and a
+* large step that runs into one stops ngspice with 'timestep too small'. This source
+* drives only its resistor, so the circuit is untouched.
+Vgrid grid 0 pwl(0n 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1 2n 0 2.25n 1 2.5n 0 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1 4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 5.25n 1 5.5n 0 5.75n 1 6n 0 6.25n 1 6.5n 0 6.75n 1 7n 0 7.25n 1 7.5n 0 7.75n 1 8n 0 8.25n 1 8.5n 0 8.75n 1 9n 0 9.25n 1 9.5n 0 9.75n 1 10n 0 10.25n 1 10.5n 0 10.75n 1 11n 0 11.25n 1 11.5n 0 11.75n 1 12n 0 12.25n 1 12.5n 0 12.75n 1 13n 0 13.25n 1 13.5n 0 13.75n 1 14n 0 14.25n 1 14.5n 0 14.75n 1 15n 0 20n 0 {tphase} 0) r=0 td={tclk - 1n}
+Rgrid grid 0 1k
+
 Xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n valid
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 channel
 
@@ -36,7 +43,8 @@ Xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n valid
 Bword word 0 v=(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
 + + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9) + 1024*v(code10) + 2048*v(code11))/{vdd}
 
-* step control for the whole channel (see doc/design_notes.rst)
-.option reltol=5e-4
+* Step control for the whole channel, held to runs with gear and reltol 1e-4 at every
+* corner (doc/design_notes.rst)
+.option method=trap chgtol=3e-14 reltol=5e-4
 .csparam vdd_c={vdd}
 .csparam vcm_c={vcm}

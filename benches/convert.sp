@@ -23,7 +23,11 @@ let valid = valid1/vdd_c
 echo "input_v = $&vin_c"
 echo "code = $&code"
 echo "valid = $&valid"
-* ngspice CPU seconds of the run
-rusage trantime
+* ngspice CPU seconds of the run. rusage reports wall-clock time in this ngspice build, so
+* they come from the kernel's account of the process (utime and stime in /proc, 100 ticks a
+* second). $d passes a dollar sign to the shell, which the control language would expand.
+set d = $
+shell echo
+shell xargs -n1 -a /proc/$d{PPID}/stat | sed -n -e 14p -e 15p | paste -s -d+ | bc | numfmt --to-unit=100 --format=%.1f | xargs echo cpu_s \=
 .endc
 .end

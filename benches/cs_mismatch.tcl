@@ -47,8 +47,9 @@ foreach variant {nominal mismatch} {
     close $handle
     set problems [sim::errors $text]
     if {$status ne "0" || [llength $problems]} { error "$variant channel failed: exit $status [lrange $problems 0 3]" }
-    dict set codes $variant [measure::series [measure::figures $text] code 7]
-    puts "cpu_${variant}_s = [format %.0f [measure::cpu_seconds $text]]"
+    set figures [measure::figures $text]
+    dict set codes $variant [measure::series $figures code 7]
+    puts "cpu_${variant}_s = [measure::number $figures cpu_s]"
 }
 puts "nominal codes: [dict get $codes nominal]"
 puts "mismatched codes: [dict get $codes mismatch]"

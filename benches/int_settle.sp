@@ -149,7 +149,11 @@ foreach case $cases
   end
 end
 echo "settle_ns = $&worst"
-* ngspice CPU seconds of the last case
-rusage trantime
+* ngspice CPU seconds of the run. rusage reports wall-clock time in this ngspice build, so
+* they come from the kernel's account of the process (utime and stime in /proc, 100 ticks a
+* second). $d passes a dollar sign to the shell, which the control language would expand.
+set d = $
+shell echo
+shell xargs -n1 -a /proc/$d{PPID}/stat | sed -n -e 14p -e 15p | paste -s -d+ | bc | numfmt --to-unit=100 --format=%.1f | xargs echo cpu_s \=
 .endc
 .end

@@ -68,14 +68,3 @@ proc measure::largest_shift {codes other} {
     return [expr {double($worst)}]
 }
 
-# ngspice CPU seconds of a run, from the line that 'rusage trantime' prints
-proc measure::cpu_seconds {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*Transient analysis time\s*=\s*(\S+)\s*$} $line -> value]} { lappend found $value }
-    }
-    if {[llength $found] != 1} { error "expected one transient analysis time, found [llength $found]" }
-    set value [lindex $found 0]
-    if {![string is double -strict $value] || $value < 0} { error "transient analysis time is not a number: $value" }
-    return [expr {double($value)}]
-}

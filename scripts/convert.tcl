@@ -19,4 +19,4 @@ set figures [measure::figures $text]
 if {[measure::number $figures valid] != 1} { error "VALID was not high when the code was read" }
 puts [format "input %.4f V, code %d, expected %.1f" [measure::number $figures input_v] \
     [expr {round([measure::number $figures code])}] [expr {[measure::number $figures input_v] * 4096}]]
-puts "wall time $wall s and [format %.0f [measure::cpu_seconds $text]] s of ngspice CPU for the supply ramp, 12 reset phases and one conversion (62 phases)"
+puts "wall time $wall s and [measure::number $figures cpu_s] s of ngspice CPU for the supply ramp, 12 reset phases and one conversion (62 phases)"

@@ -21,4 +21,4 @@ if {$high != 2047 || $low != -2048} {
     puts "overrange FAILED"
     exit 1
 }
-puts "overrange passed, [format %.0f [measure::cpu_seconds $text]] s of ngspice CPU"
+puts "overrange passed, [measure::number $figures cpu_s] s of ngspice CPU"

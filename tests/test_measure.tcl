@@ -82,23 +82,7 @@ proc run_post {case} {
     return $output
 }
 
-test post_ideal { run_post channel_dc_ideal } "transfer_error_lsb = 0.333\ncpu_s = 1190"
-test post_bow { run_post channel_dc_bow } "transfer_error_lsb = 3.000\ncpu_s = 1265"
+test post_ideal { run_post channel_dc_ideal } {transfer_error_lsb = 0.333}
+test post_bow { run_post channel_dc_bow } {transfer_error_lsb = 3.000}
 test post_missing_code_fails { run_post channel_dc_missing } failed
 test post_garbled_code_fails { run_post channel_dc_garbled } failed
-
-test cpu_seconds_read {
-    measure::cpu_seconds "code = 820\nTotal iterations = 41033\n\nTransient analysis time = 217.579\nNote: done\n"
-} 217.579
-
-test cpu_seconds_missing {
-    catch {measure::cpu_seconds "code = 820\nTotal iterations = 41033\n"}
-} 1
-
-test cpu_seconds_garbled {
-    catch {measure::cpu_seconds "Transient analysis time = 21x.5\n"}
-} 1
-
-test cpu_seconds_twice {
-    catch {measure::cpu_seconds "Transient analysis time = 1.5\nTransient analysis time = 2.5\n"}
-} 1
