@@ -52,7 +52,8 @@ foreach case $cases {
     set error $figures($case,error_mv)
     set verdict [expr {$error <= $limit ? "pass" : "FAIL"}]
     if {$verdict ne "pass"} { set failed 1 }
-    puts [format "%-12s error_mv %6.2f  th_high_mv %7.2f  th_low_mv %7.2f  limit %.0f  %s" \
-        $case $error $figures($case,th_high_mv) $figures($case,th_low_mv) $limit $verdict]
+    set decision [expr {[info exists figures($case,decision_ns)] ? $figures($case,decision_ns) : "-"}]
+    puts [format "%-12s error_mv %6.2f  th_high_mv %7.2f  th_low_mv %7.2f  decision_ns %s  limit %.0f  %s" \
+        $case $error $figures($case,th_high_mv) $figures($case,th_low_mv) $decision $limit $verdict]
 }
 exit $failed
