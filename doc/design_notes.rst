@@ -37,6 +37,53 @@ loops, and the row ota_gain, which is measured at the output common mode, is met
 Comparator
 ----------
 
+**The threshold bench hid the comparators' kick.** comp_threshold now drives both comparators
+from an integrator core with the bias cell, the clock generator and the sensor and reference
+networks. In a short run at ss_cold without mismatch the first cell, which reset in the gap,
+left the output common mode 17.4 mV high at the strobe. Moving its reset to just after the
+decision brought that to -3.1 mV, but the cell still read 156.7 mV and -154.1 mV (31.7 mV of
+error) against 3.25 mV from ideal sources. Its evaluation pulls OUTP and OUTN down by about
+48 mV within a nanosecond of the strobe, as the latch sources fall from VDD through the
+saturated input pairs, and with about 0.9 mV of threshold per mV of common mode that kick lands
+inside the decision whatever the reset placement. The cell was rebuilt as a ratioed comparator
+whose input devices stay in triode below the latch, with its outputs precharged to VDD while
+STB is low: 1.48 mV of error at ss_cold without mismatch, and the output common mode 2.9 mV
+high at the strobe.
+
+**First triode attempt decided on its PMOS pair.** With the outputs reset to VSS and a PMOS
+enable at the top, the core bench read 119.9 mV and -120.2 mV, but in mismatch samples the
+cross-coupled PMOS pair decided before the NMOS latch devices conducted, and one sample called
+an input 72 mV below its threshold as above it. Precharging the outputs to VDD lets the input
+conductances act from the strobe on.
+
+**Reset too weak against the latch.** With 0.5 um / 0.5 um precharge devices the output that
+had gone low stayed at 52 mV through the reset, because the latch and input devices conduct
+while the other output is at VDD. 2 um / 0.13 um devices overpower them. The price is a static
+current in the gap: two comparators with their ladders draw 7.45 uW at ss_cold, against the
+5 uW budget.
+
+**Ratio 1/2 reads low.** With 4 um and 2 um devices, side runs from ideal sources read
+113.75 mV / -114.25 mV at ss_cold and 116.75 mV / -116.75 mV at ss_hot. A 2.2 um reference
+device (ratio 0.55) centres the thresholds. The equal pairs of the first cell on the new bench,
+with the reset moved, read 31.7 mV of error at ss_cold, so the ratioed cell was kept.
+
+**Latch mismatch is amplified.** With 1 um / 0.5 um NMOS and 2 um / 0.4 um PMOS latch devices
+the threshold sigma was about 10.7 mV (10 samples from ideal sources). With 2 um / 1 um for
+both it is 5.6 mV for the high threshold and 4.4 mV for the low.
+
+**The core's drift stalled the staircase.** With the level held at 0 the core integrates its
+own offset. In one mismatch sample that drift cancelled the 6 mV steps, the low comparator never
+flipped, and the bench read 59.2 mV. A second run now cancels the drift measured in the first
+with a constant input, and the same sample reads 8.09 mV.
+
+**Timestep too small 16 ns after a clock edge.** A comp_threshold run at ss_cold stopped at
+8.54 us with ngspice naming vrefp, 16 ns after an edge and just past a 1 ns / 15 ns breakpoint
+grid. The bench's grid has corners every 0.5 ns for 24 ns, which covers the strobe, the decision
+and the start of the next phase.
+
+The notes below come from the first comparator, equal pairs on ladder taps at VCM +- Vref/8,
+which the ratioed cell replaced.
+
 **Ratio 1/2 does not give Vref/4 near weak inversion.** A reference pair of half width on taps
 at VCM +- Vref/4 gives Vref/4 only under the square law. At 1.08 V the gates sit near weak
 inversion, so the pair is drawn at the same size as the signal pair and the ladder taps are at
@@ -93,6 +140,41 @@ with 'timestep too small' at the start of a cyclic step, with ngspice naming the
 PMOS gate. The C1 and C3 plates switch to VCMI every cyclic phase, and the kick reached PG
 through the VCMI replica's mirror. PG and NG now have 0.6 pF of MIM decoupling each.
 
+Clock generator
+---------------
+
+**Half the channel's CPU time and the trigger of its stops.** The first generator had 62
+transistors and three rppd RC sections for its delays. Inside the channel it held about half of
+the ngspice time, and its delayed edges, which no source marks, were where the runs stopped. It
+was replaced by 44 transistors with one delay, a 0.15 um x 8.5 um NMOS that CLKO turns on to
+discharge the gates of a 1 um long inverter. Each phase gate is P1EB = not(CLK and (STB and
+delayed gap, or P1E)), so the old phase turning off raises CLKO, CLKO starts the delay, the
+delay raises STB, and only then can the next phase start: the order cannot reverse. The convert
+deck at tt (0.2 V, code 820) took 123 s of ngspice against 165 s with the first generator, on
+the same copy and settings.
+
+**A starved delay stage got faster with a longer starving device.** The first delay stage put
+an always-on long NMOS below the switching device. Its channel capacitance shared charge with
+the delay node when the switch closed, and at ff_cold the delay fell from 1.28 ns to 1.17 ns as
+L went from 8 um to 12 um (side run with lumped loads). The delay now comes from one long NMOS
+driven by CLKO, and it scales with L.
+
+**A strobe taken from the delay node rose slowly.** With STB = nand(CLKO, RAMP), STB followed
+the ramp and rose in 1.6 ns at ff_cold and 3.1 ns at ss_hot (10% to 90%, lumped loads). STB now
+comes from the delayed node through one minimum inverter and rises in 0.15 ns to 0.3 ns. The
+ramp node lost the NAND's gates as load, so its inverter is 1 um long to restore it.
+
+**Order margin at ff_cold.** With plain sizes the smallest step at ff_cold was 0.269 ns (old
+phase off to CLKO) and STB to the next phase 0.345 ns (clockgen_order); the first generator
+gave 0.284 ns. A 0.2 um long PMOS in the CLKO NOR and 0.5 um long enable devices in the phase
+gates raise them to 0.423 ns and 0.476 ns, and the gap stays within 6.2 ns to 12.6 ns.
+
+**rusage reports wall-clock time.** This ngspice build times its runs with clock_gettime, so
+every line of ``rusage`` is wall-clock time: with two runs sharing one core each read 9.9 s
+against 4.9 s of CPU from /usr/bin/time. The benches take CPU seconds from utime and stime of
+the ngspice process in /proc. The control language expands a dollar sign even inside quotes
+and drops quotes, so the shell line is a pipeline without quotes.
+
 Integrator
 ----------
 
@@ -111,21 +193,84 @@ Channel simulation
 **Step control.** The first channel deck used ``.tran 1n``, which also caps the step at 1 ns,
 and ran more than 2 s of ngspice a phase. Most of the time goes into device evaluation (327 s of
 365 s in a profiled run), so the cost is set by time points and Newton iterations, not by the
-matrix. With the clock generator replaced by ideal sources the same integrator ran three times
-faster, and the comparators' regenerations add about half again, because each phase boundary
-carries some 25 gate transitions in the clock generator alone. The channel decks now cap the step
-at 50 ns and use reltol 5e-4, which gives about 6 s of ngspice a phase on a loaded machine.
+matrix: a conversion at tt took 6,730 time points and 41,000 Newton iterations, about 5 ms an
+iteration for some 360 PSP transistors. The channel decks cap the step at 50 ns.
 
-**Timestep too small at a phase boundary (open).** Channel and integrator runs stop at phase
-boundaries with 'timestep too small', and ngspice names a reference node of the bench (vrefp,
-vcm) or no node at all. The failure is chaotic: any small change moves it or removes it at that
-point (1 Ohm in series with the reference capacitor, ideal ladder resistors, ideal tap
-capacitors, trapezoidal integration), and it came back elsewhere. Series resistance on all bench
-capacitors did not remove it from int_settle at ss_cold and ff_cold, so it is not only the
-conditioning of the 10 pF capacitors. The block benches, where the comparators serve only as
-load, now hold their strobe high and run at reltol 1e-4. The channel runs still stop (at 70 us
-at tt, ss_hot and ff_cold, after two right codes, and at 19.7 us at ss_cold), so their rows
-stand in ``signoff/pending``. ``rshunt=1e12`` is set for every run.
+**Timestep too small at a phase boundary.** Channel and integrator runs stopped at phase
+boundaries with 'timestep too small', and ngspice named a reference node of the bench (vrefp,
+vcm) or no node at all. Any small change moved the stop or removed it at that point (1 Ohm in
+series with the reference capacitor, ideal ladder resistors, ideal tap capacitors, trapezoidal
+integration), and it came back elsewhere. The cause is a large time step that runs into an edge
+made inside the channel (the clock generator's delayed edges, STB, the next phase), which no
+source marks as a breakpoint. Newton then fails from a wild iterate, a device model returns NaN
+and the run never recovers. Every channel deck and int_settle now carry ``Vgrid``, a PWL source
+that drives only its own 1 kOhm resistor and has a corner every 1 ns for the 15 ns after each
+clock edge. With it the convert deck finished at all four corners (0.2 V read 820 or 821),
+where the same settings had stopped at 1.8 us without it.
+
+**Integration method of the channel decks.** Each setting was run on the convert deck (supply
+ramp, 12 reset phases and one conversion of 0.2 V, 62 phases) and held to a reference run with
+gear, reltol 1e-4 and a 0.25 ns grid, which read 820 at tt, ss_hot, ss_cold and ff_cold in
+1495 s to 1568 s of ngspice. The figures are ngspice CPU seconds on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (all with the 1 ns grid and reltol 5e-4)
+     - Result
+   * - gear, trtol forced to 1 by the XSPICE devices
+     - 820 at tt in 600 s
+   * - gear, ``set xtrtol=7``
+     - 820 at tt in 383 s, 'timestep too small' at 5.9 us at ff_cold
+   * - trap, ``chgtol=1e-13``, ``set xtrtol=7``
+     - 820 at tt (218 s), 820 at ss_hot (237 s), 821 at ss_cold (171 s), but 437 at ff_cold
+   * - the same with ``xmu=0.3``
+     - 416 at ff_cold
+   * - trap with KLU
+     - 'timestep too small' at 0.71 us at tt
+   * - trap, ``set xtrtol=7``, default chgtol
+     - stopped at tt, ss_cold and ff_cold (below)
+   * - trap, ``chgtol=3e-14``, ``set xtrtol=7``
+     - 820 at all four corners in 216 s to 326 s
+
+At ff_cold with ``chgtol=1e-13`` the comparators decided wrongly in about one phase in four,
+even with both outputs of the integrator shorted in reset, and showed DH high with DL low. The
+latch regenerates in well under 0.3 ns there, and a charge tolerance of 1e-13 C lets the step
+control ignore its femtofarad nodes, so a whole regeneration fell inside one time step. With the
+default chgtol of 1e-14 a short run of the same 18 decisions at ff_cold gave no wrong decision
+(trap or gear, xtrtol 1, 3 or 7). The default chgtol stopped longer runs, though, and
+``chgtol=3e-14`` was kept (below).
+
+**Channel runs that finish, and their cost.** Three attempts were recorded on the whole
+channel_dc deck (eight conversions), each at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - First clock generator and comparator, trap with ``chgtol=1e-13``, ``xtrtol=7``, 1 ns grid
+     - convert right at tt, ss_hot and ss_cold (171 s to 237 s for 62 phases), wrong at ff_cold
+   * - The same with the default chgtol
+     - convert stopped at tt (2.6 us), ss_cold (11.2 us) and ff_cold (10.4 us); with
+       ``chgtol=3e-14`` convert read 820 at all four corners, but channel_dc at tt stopped
+       at 77.9 us after two right codes
+   * - Lean clock generator, ratioed comparator, trap with ``chgtol=3e-14``, ``xtrtol=7``,
+       grid every 0.25 ns
+     - channel_dc finished at all four corners with codes -1845 -1230 -615 0 615 1230 1845
+       (-1844 and 1844 at ss_hot), in 1601 s to 1675 s of ngspice CPU, and cs_mismatch's two
+       channels in 1679 s each
+
+The third setting was held to runs of the convert deck with gear, reltol 1e-4 and the same
+grid, which read 820 at tt, ss_cold and ff_cold with the present blocks in 428 s each. A run is
+still about 27 minutes of ngspice against the 20 minutes aimed at, and a conversion about
+200 s against 60 s, so the miss stands in ``signoff/pending``. The same setting stopped the
+convert deck at ss_cold at 0.96 us, in the supply ramp. Removing one part at a time in a copy
+of that deck, the stop went away only when the mode outputs of the sequencer were not driven
+through the dac bridge (the input bridges, the code outputs and the co-simulation alone did not
+matter), and a 1 kOhm resistor after the bridge, 2 ns bridge edges or gear each moved it. The
+mode interface is the place to look next.
+
 
 **A .meas card ran the channel twice, the second time without its sequencer.** With .meas
 cards in the netlist and ``run`` in the control block, ngspice ran the transient twice. Icarus'
@@ -150,3 +295,56 @@ fails on any non-zero exit.
 **Kit selection in xschem.** The kit's xschemrc takes the process from ``$PDK``, which the
 machine sets to another kit. The symbol path of the project was then never appended and the OTA
 came out as a missing subcircuit. ``scripts/netlist.tcl`` sets ``PDK=ihp-sg13g2``.
+
+Layout
+------
+
+The integrator core is drawn by ``layout/integrator_core.tcl`` in Magic, which takes every size
+from the netlist. The kit's generators draw the devices in rows, every terminal rises on Metal2
+to a Metal3 track of its net in the channel above its row, the capacitor plates drop to tracks
+in the band below, and Metal4 trunks on the left join the tracks of a net. The ota is a cell of
+its own, placed as a row. The 16 units sit in a 4 x 4 common-centroid array inside a ring of 20
+dummy units tied to VSS. Since the core is drawn, the schematics carry no estimated wire loads.
+
+**Stale cells in the layout folder.** Magic's ``load`` reads a cell of the same name from its
+working folder. A rebuild in a folder that still held integrator_core.mag drew the new layout
+over the old one, and in the planted-fault build the misrouted unit then sat on both virtual
+grounds. ``scripts/layout.tcl`` empties build/layout before Magic starts, and only GDS is
+written.
+
+**First DRC run.** The first layout had 104 Metal1 areas under 0.09 um2 (the contacts of the
+0.3 um and 0.6 um switches), 350 Via1 endcap errors (M2.c1) where straps ended at a via, and 8
+Metal4 trunks under 0.144 um2. Source and drain Metal1 now grows downward to 0.36 um, straps
+run 0.05 um past their vias, and every trunk is at least 0.8 um long. The kit's KLayout deck
+then found nothing.
+
+**Plate-to-plate coupling.** With tracks in alphabetical order the two nets of a capacitor ran
+side by side for up to 300 um, which put 41 fF to 48 fF of wiring in parallel with every
+floating unit and with C1, against 2.7 fF on C2. The flip step of int_settle at tt read
+0.285 V instead of 0.250 V. Tracks and trunks now come in groups (top plates, other nets,
+complements, bottom plates) with an empty track or 2 um between groups, and the parallel wiring
+is 1.2 fF per floating unit, 2.4 fF on C1 and C3 and 2.7 fF to 2.9 fF on C2.
+
+**Virtual grounds, outputs and complementary clocks.** The same order put XN beside XP (93 fF),
+the ota's INP trunk beside OUTN (15.8 fF), and each switch clock beside its complement (P1F and
+P1FB 45 fF, SWD and SWDB 55 fF). The virtual grounds and outputs now take opposite ends of
+every channel and swap sides from channel to channel, and complements form their own group.
+XN to XP is 7 fF, OUTP to OUTN 17 fF, and the complement couplings are under 0.2 fF.
+
+**Extracted settling (open).** Every extracted case of int_settle is slower than the schematic
+without wire loads, and the worst, the level step from 0 to +1, misses the row: 354.7 ns at tt
+and 372.7 ns at ss_hot, against 327.1 ns on the schematic at tt. Removing the extracted wiring
+of one group of nets at a time (in copies, tt, level step) gave -0.7 ns for the ota's own
+nets, -4 ns for XP, XN, OUTP and OUTN, -3.6 ns for the switch clocks, -3.5 ns for the top
+plates, nothing for DP and DN, and -23 ns for everything but the ota, the virtual grounds and
+the outputs. No single group dominates, so the row needs about half the wiring (a denser
+floorplan) or a faster OTA and switch drivers. Moving the virtual-ground and top-plate trunks
+next to the rows cut XP from 130 fF to 105 fF but lengthened every other track and gave 371 ns
+at tt, so it was reverted.
+
+**Cyclic gain of the extracted core (open).** The cyclic step with d = 0 gains 2.0141 at tt and
+2.0114 at ss_hot, against 1.9996 on the schematic, three times the 0.2% that C1 = C2 may cost.
+With the wiring of the C1 and C3 top plates removed the gain is 2.0103, without XP, XN, OUTP
+and OUTN 2.0038, and without the C1 and C3 bottom plates and DP, DN 2.0021. The likely cause is
+the coupling between bottom-plate tracks (C1PO to C1NO 28 fF, C1PO to OUTP 12 fF), which need
+the separation that the plate pairs got.

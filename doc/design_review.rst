@@ -151,3 +151,78 @@ Second review
        ``clko_lead_ns`` at every corner, at the boundary into the first cyclic step. They
        are printed beside the rows and gate nothing, because a goal can bound only a row's
        figure.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed as netlists and benches, with its block benches rerun at single
+corners and the channel simulated at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - Long channel runs stop with 'timestep too small' a few ns after a clock edge, and a
+       conversion costs about 600 s of ngspice against 60 s.
+     - serious
+     - Every channel deck carries a breakpoint grid source (a corner every 1 ns for 15 ns
+       after each clock edge, driving only its resistor), the clock generator is leaner, and
+       the channel decks run trap with ``chgtol=3e-14`` and ``set xtrtol=7``, a setting that
+       reproduced the reference code at all four corners (``doc/design_notes.rst``).
+     - channel_dc at every corner and cs_mismatch at tt complete in the sign-off run, and
+       each prints ``cpu_s``. The conversion budget of 60 s is not met (``signoff/pending``).
+   * - R9
+     - comp_threshold drives the comparators from an ideal source, which hides the kick of
+       their reset on the integrator's output common mode.
+     - serious
+     - comp_threshold drives both comparators from a clocked integrator core with its
+       mismatch, and the threshold is read from the core's own output at the strobes around
+       each flip. The comparator was rebuilt with its outputs precharged to VDD and its input
+       devices in triode, which moves the common mode at the strobe by 2.9 mV instead of
+       17.4 mV.
+     - comparator_threshold, 30 samples at ss_cold, and ``make comparator-nominal``.
+   * - R10
+     - ota_ac holds only the output common mode, so 33 uV of input offset rails the output
+       and mismatch samples read 42 dB to 46.5 dB. Its bias was ideal.
+     - serious
+     - A slow servo on the input difference holds the differential output at DC, and the bias
+       cell supplies IB and VCMI at the corner.
+     - ota_ac at ss_cold with six mismatch samples, recorded in ``doc/runs.rst``.
+   * - R11
+     - The OTA's noise and offset enter twice, because every floating capacitor alternates
+       between XP and XN.
+     - serious
+     - The model counts the OTA's noise twice, from .noise up to about 40 kHz.
+     - model_sndr at ss_hot with the OTA noise term on and off, which comes with the model
+       (``signoff/pending``).
+   * - R12
+     - The VCM feedback level passes two mid-rail transmission gates of 54 kOhm each at
+       ss_cold, 73 ns with C1 in a cyclic step.
+     - serious
+     - The VCM gates are 4 um / 8 um, the level gates of C1 and C3 are 3 um / 6 um and those
+       of the reference pair 2 um / 4 um.
+     - int_settle prints ``settle_high_ns``, ``settle_low_ns`` (level from 0 to +1 and -1)
+       and ``settle_cyclic_ns`` (a cyclic step with d = 0) beside the input flip, and its
+       ``settle_ns`` is the worst of the four.
+   * - R13
+     - The order margin at the phase boundary was 0.27 ns at ff_cold.
+     - serious
+     - The clock generator was redesigned so that each step of the order starts the next
+       (old phase off, CLKO, delay, STB, next phase). The smallest step is 0.42 ns at ff_cold.
+     - clockgen_order prints ``order_margin_ns``, ``clko_lead_ns`` and ``gap_ns`` at every
+       corner, and channel_dc prints the order at the boundary into the first cyclic step.
+   * - R14
+     - The specification names ratioed input pairs, while the comparator sets its thresholds
+       with equal pairs on ladder taps.
+     - minor
+     - The comparator is now ratioed as the specification names it: reference devices of
+       0.55 times the signal devices' width on taps at VCM +- Vref/4, all in triode below the
+       latch. On the core bench at ss_cold without mismatch it reads 1.48 mV of error, where
+       equal pairs on VCM +- Vref/8 taps read 31.7 mV (``doc/design_notes.rst``).
+     - comparator_threshold and ``make comparator-nominal``.

@@ -57,3 +57,112 @@ time for 62 phases (the supply ramp, 12 reset phases and 50 phases of conversion
 that ran eight other simulations, about 12 s a phase or 10 minutes a conversion, far over the
 60 s budget. The channel decks use reltol 5e-4 and a 50 ns step cap. The profile and what was
 tried are in ``doc/design_notes.rst``, and the miss stands in ``signoff/pending``.
+
+OTA gain under mismatch
+-----------------------
+
+ota_ac was run once at ss_cold with six fixed-seed mismatch samples
+(``signoff sim signoff/birca.toml ota_ac --corner ss_cold --samples 6``), with the bias cell
+supplying IB and VCMI and the differential servo holding the output at DC (design-review
+finding R10). Every sample kept its gain, where the bench without the servo had read 42 dB to
+46.5 dB on four of six samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - dc_gain_db
+     - servo_mv (input offset held)
+     - out_cm_error_mv
+   * - nominal
+     - 77.04
+     - 0.00
+     - 5.95
+   * - sample 1
+     - 76.05
+     - 0.07
+     - -0.13
+   * - sample 2
+     - 77.97
+     - 0.07
+     - 11.91
+   * - sample 3
+     - 77.11
+     - -0.47
+     - 5.16
+   * - sample 4
+     - 77.72
+     - -0.59
+     - 10.12
+   * - sample 5
+     - 77.59
+     - 0.69
+     - 12.23
+   * - sample 6
+     - 76.99
+     - -0.67
+     - 5.82
+
+Three samples hold the output common mode 10.1 mV to 12.2 mV above VCM in the held operating
+point, just outside the 10 mV that the small-signal benches aim for. The gain is read there
+and is not affected, but the CMFB offset under mismatch also moves the comparator thresholds,
+which comparator_threshold measures with the core's mismatch included.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once at four crossings that the
+specification's ranges allow and the locked corners do not cover (``scripts/crossed.toml``): slow
+and cold at 1.32 V (ss_cold_high), fast and hot at 1.08 V (ff_hot_low), and the passives at the
+opposite extreme to the transistors (ss_passive_fast: ss devices with bcs resistors and
+capacitors at 1.08 V and 0 C; ff_passive_slow: ff devices with wcs passives at 1.32 V and 0 C).
+The run of this landing used the schematics without estimated wire loads, and comp_threshold
+ran without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - ota_ac dc_gain_db (at least 66)
+     - 79.98
+     - 73.27
+     - 76.71
+     - 80.46
+   * - int_settle settle_ns (at most 350)
+     - 323.99
+     - 291.82
+     - 305.30
+     - 324.05
+   * - bias_startup iref_ua, both ramps (at least 0.5)
+     - 1.43
+     - 3.21
+     - 1.56
+     - 1.67
+   * - clockgen_order gap_ns (5 to 15)
+     - 7.51
+     - 9.89
+     - 9.80
+     - 6.30
+   * - clockgen_order clko_lead_ns (at least 4)
+     - 6.30
+     - 8.47
+     - 8.11
+     - 5.35
+   * - clockgen_order order_margin_ns
+     - 0.57
+     - 0.63
+     - 0.78
+     - 0.46
+   * - comp_threshold error_mv (at most 45)
+     - 3.42
+     - 8.07
+     - stopped
+     - 8.89
+
+Every block kept its figures at the crossings but one run: comp_threshold at ss_passive_fast
+stopped with 'timestep too small' at 0.396 us, during the supply ramp and before the first clock
+edge, with ngspice naming vrefp. The case stands in ``signoff/pending``.

@@ -31,11 +31,12 @@ capacitors of a pair drops out of the differential transfer.
 |---|---|---|
 | ota | `xschem/ota.sch` | Folded cascode, PMOS input pair, regulated NMOS cascodes, switched-capacitor CMFB of constant load |
 | integrator_core | `xschem/integrator_core.sch` | Floating input and reference pairs, C2 fixed and C1, C3 switched per side, reset, feedback-level selection, switch gating, the ota |
-| comparator | `xschem/comparator.sch` | Dynamic latch with a ratioed reference pair fed from an rppd ladder near VCM, SR latch |
+| comparator | `xschem/comparator.sch` | Ratioed dynamic comparator: input and reference devices in triode below a latch precharged to VDD, reference devices 0.55 times as wide on rppd ladder taps at VCM +- Vref/4, SR latch |
 | bias | `xschem/bias.sch` | Beta multiplier in weak inversion with start-up, IB_OTA and VCMI |
-| clockgen | `xschem/clockgen.sch` | Non-overlapping P1, P2 with early phases, gap detector for CLKO and STB |
+| clockgen | `xschem/clockgen.sch` | 44 transistors: non-overlapping P1, P2 with early phases, CLKO from the gap, one gate delay to STB, and STB releasing the next phase |
 | channel | `spice/channel.spice` | The blocks above, the sequencer in d_cosim and the mode drivers |
 | sequencer | `rtl/sequencer.sv` | Phase count, mode outputs, decision capture and code reconstruction |
+| layout | `layout/integrator_core.tcl` | Magic script: the integrator core with the ota as its own cell, switch rows and a 4 x 4 common-centroid cap_cmim array in a dummy ring |
 
 ## Results
 
@@ -71,8 +72,9 @@ gave +2047 at +0.55 V and -2048 at -0.55 V, and `make convert` gave code 820 for
 The project needs `signoff`, the sign-off command of this team, on the PATH. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off; SIGNOFF OPEN means that every
 failure is on the list in `signoff/pending`. The other tools are ngspice 45 with the XSPICE
-d_cosim model and Icarus' libvvp, xschem, Icarus Verilog, tclsh and make, with the IHP SG13G2
-kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages among them.
+d_cosim model and Icarus' libvvp, xschem, Icarus Verilog, Magic, tclsh and make, with the IHP
+SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages among them (bc, coreutils,
+findutils and sed serve the CPU-time line of the channel decks).
 
 One conversion at the typical corner, with its input and code:
 
@@ -84,14 +86,17 @@ each configuration in `signoff/`):
     make test
 
 Longer runs are make targets of their own and their results are kept in `doc/runs.rst`:
-`make overrange` (the channel at +-0.55 V) and `make comparator-nominal` (the comparator
-without mismatch at ss_cold, ss_hot and 1.08 V at 27 C).
+`make overrange` (the channel at +-0.55 V), `make comparator-nominal` (the comparator without
+mismatch at ss_cold, ss_hot and 1.08 V at 27 C), `make crossed` (each block's shortest bench at
+crossed corners of supply, temperature and passives) and `make yield` (the channel over 40
+mismatch samples at 1.08 V). `make layout` draws the integrator core into `build/layout`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics and symbols |
+| `layout/` | The Magic script of the integrator core |
 | `spice/` | The channel above the leaf cells |
 | `rtl/` | The sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the command benches in Tcl |
