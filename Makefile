@@ -1,15 +1,18 @@
 # BIRCA: every run is a Tcl script behind a target
 TCLSH ?= tclsh
 
-.PHONY: all netlists rtl convert test unit signoff overrange comparator-nominal yield clean
+.PHONY: all netlists rtl layout convert test unit signoff overrange comparator-nominal yield crossed clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists:
 	$(TCLSH) scripts/netlist.tcl
 
 rtl:
 	$(TCLSH) scripts/rtl.tcl
+
+layout: netlists
+	$(TCLSH) scripts/layout.tcl
 
 convert: all
 	$(TCLSH) scripts/convert.tcl $(VIN)
@@ -27,6 +30,9 @@ overrange: all
 
 yield: all
 	$(TCLSH) scripts/yield.tcl
+
+crossed: all
+	$(TCLSH) scripts/crossed.tcl
 
 comparator-nominal: netlists
 	$(TCLSH) scripts/comparator_nominal.tcl

@@ -304,7 +304,10 @@ from the netlist. The kit's generators draw the devices in rows, every terminal 
 to a Metal3 track of its net in the channel above its row, the capacitor plates drop to tracks
 in the band below, and Metal4 trunks on the left join the tracks of a net. The ota is a cell of
 its own, placed as a row. The 16 units sit in a 4 x 4 common-centroid array inside a ring of 20
-dummy units tied to VSS. Since the core is drawn, the schematics carry no estimated wire loads.
+dummy units tied to VSS. The layout is matched against the netlist without the schematics'
+estimated wire loads (``build/netlist/drawn``), which the schematic simulations of the channel
+keep. Removing them from the schematics themselves stopped channel_dc at ff_cold at 0.56 us, in
+the supply ramp, where the run with them had finished.
 
 **Stale cells in the layout folder.** Magic's ``load`` reads a cell of the same name from its
 working folder. A rebuild in a folder that still held integrator_core.mag drew the new layout
