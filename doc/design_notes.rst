@@ -335,15 +335,17 @@ every channel and swap sides from channel to channel, and complements form their
 XN to XP is 7 fF, OUTP to OUTN 17 fF, and the complement couplings are under 0.2 fF.
 
 **Extracted settling (open).** Every extracted case of int_settle is slower than the schematic
-without wire loads, and the worst, the level step from 0 to +1, misses the row: 354.7 ns at tt
-and 372.7 ns at ss_hot, against 327.1 ns on the schematic at tt. Removing the extracted wiring
-of one group of nets at a time (in copies, tt, level step) gave -0.7 ns for the ota's own
-nets, -4 ns for XP, XN, OUTP and OUTN, -3.6 ns for the switch clocks, -3.5 ns for the top
-plates, nothing for DP and DN, and -23 ns for everything but the ota, the virtual grounds and
-the outputs. No single group dominates, so the row needs about half the wiring (a denser
-floorplan) or a faster OTA and switch drivers. Moving the virtual-ground and top-plate trunks
-next to the rows cut XP from 130 fF to 105 fF but lengthened every other track and gave 371 ns
-at tt, so it was reverted.
+without wire loads. In the sign-off run of integrator_core.toml the worst case reads 333.5 ns at
+tt, 351.9 ns at ss_hot (the level step to -1), 374.7 ns at ss_cold (the cyclic step with
+d = 0) and 316.4 ns at ff_cold. An earlier side run, which held each case to 0.025% of its own
+step, read 354.7 ns at tt for the level step to +1 against 327.1 ns on the schematic without
+wire loads. Removing the extracted wiring of one group of nets at a time (in copies, tt, that
+level step) gave -0.7 ns for the ota's own nets, -4 ns for XP, XN, OUTP and OUTN, -3.6 ns for
+the switch clocks, -3.5 ns for the top plates, nothing for DP and DN, and -23 ns for everything
+but the ota, the virtual grounds and the outputs. No single group dominates, so the row needs
+about half the wiring (a denser floorplan) or a faster OTA and switch drivers. Moving the
+virtual-ground and top-plate trunks next to the rows cut XP from 130 fF to 105 fF but
+lengthened every other track and gave 371 ns at tt, so it was reverted.
 
 **Cyclic gain of the extracted core (open).** The cyclic step with d = 0 gains 2.0141 at tt and
 2.0114 at ss_hot, against 1.9996 on the schematic, three times the 0.2% that C1 = C2 may cost.

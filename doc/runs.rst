@@ -166,3 +166,48 @@ ran without mismatch.
 Every block kept its figures at the crossings but one run: comp_threshold at ss_passive_fast
 stopped with 'timestep too small' at 0.396 us, during the supply ramp and before the first clock
 edge, with ngspice naming vrefp. The case stands in ``signoff/pending``.
+
+Clock generator order
+---------------------
+
+clockgen_order is bound to no row of the locked limits, so ``signoff run`` does not run it. It
+was run with ``signoff sim signoff/birca.toml clockgen_order --corner C`` at the four locked
+corners on the present generator, loaded by an integrator core and both comparators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gap_ns (smallest / largest)
+     - early_lead_ns
+     - clko_lead_ns
+     - order_margin_ns
+     - strobe_reset_ns
+   * - tt
+     - 8.21 / 8.23
+     - 0.46
+     - 6.93
+     - 0.60
+     - 6.70
+   * - ss_hot
+     - 12.57 / 12.59
+     - 0.73
+     - 10.51
+     - 0.93
+     - 10.11
+   * - ss_cold
+     - 9.95 / 9.97
+     - 0.68
+     - 8.16
+     - 0.86
+     - 7.70
+   * - ff_cold
+     - 6.23 / 6.24
+     - 0.32
+     - 5.33
+     - 0.42
+     - 5.19
+
+The gap stays within 5 ns to 15 ns, CLKO leads STB by at least 4 ns (3 ns beyond the 1 ns
+bridge delay), and the smallest step of the order at ff_cold is 0.42 ns, against 0.28 ns for
+the first generator in the same bench (design-review finding R13).
