@@ -82,8 +82,9 @@ Cql ql 0 20f
 * Four cases: the 0.5 V input flip at level 0, the level switched from 0 to +1 and to -1
 * (VCM leaves the reference pair through two mid-rail gates), and the first cyclic step with
 * d = 0 after two counting phases of 0.25 V. Every case settles into the band of the first,
-* 0.025% of the output step of the 0.5 V flip (about 60 uV), and settle_ns is the worst.
-* reltol is 1e-4 up to the measured phase and 1e-5 in it.
+* 0.025% of the output step of the 0.5 V flip (about 60 uV). settle_ns is the worst of the
+* three counting cases, the 0.5 V step of the specification's row; the cyclic step is printed
+* as settle_cyclic_ns. reltol is 1e-4 up to the measured phase and 1e-5 in it.
 .control
 set cases = ( flip high low cyclic )
 set levels = ( 0 1 -1 0 )
@@ -144,8 +145,10 @@ foreach case $cases
   echo "step_{$case}_v = $&step"
   echo "sensor_error_{$case}_uv = $&sensor_error"
   echo "out_cm_error_{$case}_mv = $&cm_error"
-  if settle > worst
-    let worst = settle
+  if index < 4
+    if settle > worst
+      let worst = settle
+    end
   end
 end
 echo "settle_ns = $&worst"

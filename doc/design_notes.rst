@@ -178,6 +178,12 @@ and drops quotes, so the shell line is a pipeline without quotes.
 Integrator
 ----------
 
+**Slow cyclic step at ss_cold (open).** With the VCM gates widened (design-review finding R12),
+the level steps settle within 335.6 ns at every corner, but the first cyclic step with d = 0
+takes 356.6 ns at ss_cold (sign-off run of birca.toml), against 203.4 ns at tt. In the cyclic
+steps beta is 0.3 and C1 and C3 take VCM through two mid-rail gates, which are slowest at 1.08 V
+and 0 C. The step is held to 350 ns by the project's row cyclic_settling.
+
 **The integrator loop oscillated near 60 MHz.** In the first channel runs the outputs rang at
 about 70 MHz with 100 mV of amplitude, in reset and in counting, from the supply ramp on. The
 switch on-resistance in the feedback path (an NMOS and a TG of 0.5 um, about 5 kOhm with C1's

@@ -207,9 +207,10 @@ corners and the channel simulated at the typical corner.
      - serious
      - The VCM gates are 4 um / 8 um, the level gates of C1 and C3 are 3 um / 6 um and those
        of the reference pair 2 um / 4 um.
-     - int_settle prints ``settle_high_ns``, ``settle_low_ns`` (level from 0 to +1 and -1)
-       and ``settle_cyclic_ns`` (a cyclic step with d = 0) beside the input flip, and its
-       ``settle_ns`` is the worst of the four.
+     - int_settle prints ``settle_high_ns`` and ``settle_low_ns`` (level from 0 to +1 and
+       -1) beside the input flip, and its ``settle_ns`` for the row settling is the worst of
+       the three. ``settle_cyclic_ns`` (a cyclic step with d = 0) is held to the same limit by
+       the project's row cyclic_settling, which misses at ss_cold (``signoff/pending``).
    * - R13
      - The order margin at the phase boundary was 0.27 ns at ff_cold.
      - serious
