@@ -93,6 +93,7 @@ XCq_low q_low 0 cparasitic C=20f
 .save v(outp) v(outn) v(stb) v(q_high) v(q_low) i(vsense_vdd) i(vsense_refp) i(vsense_refn)
 
 .csparam tphase_c={tphase}
+.csparam tramp_c={tramp}
 .csparam tcount_c={tcount}
 .csparam vdd_c={vdd}
 .csparam vcm_c={vcm}
@@ -128,9 +129,15 @@ foreach pass 1 2
   end
   let tdown = $tcount + ($nhigh + 2)*$tphase
   let tstop = tdown + ($nlow + 2)*$tphase + 150n
+
+  * reltol 1e-4 through the supply ramp, where 5e-4 stopped two mismatch samples at ss_cold
+  * with 'timestep too small' at 0.56 us, then back to 5e-4
+  option reltol=1e-4
+  stop when time > $&tramp_c
   tran 10n $&tstop 0 50n
-  * ngspice CPU seconds of this run
-  rusage trantime
+  delete all
+  option reltol=5e-4
+  resume
 
   * Output and decisions at every strobe from the end of reset on, index k after phase k - 1.
   * STB is high through each phase and low in the gap, so a strobe is its first rise after the
@@ -312,5 +319,12 @@ echo "decision_ns = $&decision_ns"
 if $pass = 2
   echo "strobe_cm_mv = $&strobe_cm_mv"
 end
+
+* ngspice CPU seconds of the run. rusage reports wall-clock time in this ngspice build, so
+* they come from the kernel's account of the process (utime and stime in /proc, 100 ticks a
+* second). $d passes a dollar sign to the shell, which the control language would expand.
+set d = $
+shell echo
+shell xargs -n1 -a /proc/$d{PPID}/stat | sed -n -e 14p -e 15p | paste -s -d+ | bc | numfmt --to-unit=100 --format=%.1f | xargs echo cpu_s \=
 .endc
 .end

@@ -40,32 +40,40 @@ capacitors of a pair drops out of the differential transfer.
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is drawn yet, and nothing is from
-the model). The figures come from the `signoff run signoff/birca.toml` of `.ci/run` on a fresh
-clone of this landing, which ended in SIGNOFF OPEN after 2299 s. Limits are the
-specification's. Rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the `.ci/run` of this landing on a fresh clone, in which both
+configurations of `signoff/` ran side by side. The rows of `signoff/birca.toml` simulate the
+schematics with their estimated wire loads. The drawn integrator core is judged in
+`signoff/integrator_core.toml` on its extracted layout (capacitance only), with the bias cell,
+clock generator and comparators from their schematics. Nothing is from the model yet. Limits
+are the specification's, and rows that are not met stand in `signoff/pending` with their
+reasons.
 
-| Row | Figure | Limit | Worst corner | Source | Run |
+| Row | Figure | Limit | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| transfer_typical | not measured: the run stops at 70.6 us after two right codes (-1845, -1230) | at most 4 LSB | tt | schematic | signoff run |
-| transfer_error | not measured: the runs stop at every corner | at most 4 LSB | all | schematic | signoff run |
-| power | not measured: the run stops early (52.6 uW over the part that ran) | at most 120 uW | tt | schematic | signoff run |
-| ota_gain | 75.38 dB | at least 66 dB | ss_hot | schematic | signoff run (ota_ac) |
-| settling | 323.6 ns (sensor node within 127 uV at 350 ns) | at most 350 ns | ss_hot | schematic | signoff run (int_settle) |
-| phase_margin | 85.63 deg | at least 60 deg | ff_cold | schematic | signoff run (int_loop) |
-| cm_phase_margin | 87.32 deg | at least 60 deg | ff_cold | schematic | signoff run (int_loop) |
-| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | signoff run (bias_startup) |
-| comparator_threshold | 20.25 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | signoff run (comp_threshold) |
-| sampling_pair_mismatch (stretch) | not measured: both channel runs stop | at most 1 LSB | tt | schematic | signoff run (cs_mismatch) |
+| transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | channel_dc |
+| transfer_error | 0.667 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | channel_dc |
+| power | 59.9 uW (38.0 uW to 75.0 uW over the corners) | at most 120 uW | tt | schematic | channel_dc |
+| ota_gain | 75.33 dB | at least 66 dB | ss_hot | schematic | ota_ac |
+| settling | 335.6 ns, the level step to -1 | at most 350 ns | ss_cold | schematic | int_settle |
+| cyclic_settling (project row) | 356.6 ns, open | at most 350 ns | ss_cold | schematic | int_settle |
+| phase_margin | 84.90 deg | at least 60 deg | ff_cold | schematic | int_loop |
+| cm_phase_margin | 86.88 deg | at least 60 deg | ff_cold | schematic | int_loop |
+| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | bias_startup |
+| comparator_threshold | COMPARATOR_RESULT | at most 45 mV | ss_cold | schematic | comp_threshold |
+| sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | cs_mismatch |
+| core_settling | 351.9 ns at ss_hot, 374.7 ns cyclic at ss_cold, open | at most 350 ns | ss_hot | extracted | int_settle |
 | sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
 | sequencer_bench, sequencer_reset, flow rows | not built | | | | |
 
-Other figures of the same runs: VCMI 0.164 V to 0.217 V and bias power 6.4 uW to 12.1 uW
-(bias_startup); OTA power 35.2 uW to 44.6 uW and output common mode within 6.3 mV of VCM
-(ota_ac); loop crossover 13.5 MHz to 18.5 MHz differential and 8.4 MHz to 10.2 MHz common mode
-(int_loop). The planted comparator fault is caught by comparator_threshold. `make overrange`
-gave +2047 at +0.55 V and -2048 at -0.55 V, and `make convert` gave code 820 for 0.2 V
-(ideal 819.2), both at tt (see `doc/runs.rst`).
+Other figures of the same run follow. Each channel_dc run took 1590 s to 1680 s of ngspice CPU
+for its eight conversions, against 60 s a conversion in the budget. At the phase boundary into
+the first cyclic step the order margin was 0.37 ns to 0.78 ns, and CLKO led STB by 5.3 ns to
+10.4 ns. VCMI was 0.164 V to 0.217 V, and the bias cell drew 6.4 uW to 12.1 uW. The OTA with
+the bias cell drew 30.1 uW to 58.0 uW. The loop crossover was 11.9 MHz to 17.6 MHz
+differential and 7.6 MHz to 9.4 MHz common mode. The drawn core passed the kit's KLayout DRC
+deck and LVS, with 85,864 um2 for the core and 15,365 um2 for the ota, and lvs caught its
+planted fault. The crossed corners, the clock generator's order at every corner and the OTA
+under mismatch are in `doc/runs.rst`.
 
 ## Setting up
 
