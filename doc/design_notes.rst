@@ -76,6 +76,12 @@ own offset. In one mismatch sample that drift cancelled the 6 mV steps, the low 
 flipped, and the bench read 59.2 mV. A second run now cancels the drift measured in the first
 with a constant input, and the same sample reads 8.09 mV.
 
+**Timestep too small in the supply ramp.** In the sign-off run two of the 30 mismatch samples
+of comp_threshold at ss_cold (2 and 10) stopped with 'timestep too small' at 0.56 us, in the
+supply ramp and before the first clock edge, with ngspice naming vrefp. The same deck with
+reltol 1e-4 or with trap passed that point, while gmin did not help. The bench now runs the ramp
+at reltol 1e-4 and the rest at 5e-4, and the two samples read 7.08 mV and 1.80 mV.
+
 **Timestep too small 16 ns after a clock edge.** A comp_threshold run at ss_cold stopped at
 8.54 us with ngspice naming vrefp, 16 ns after an edge and just past a 1 ns / 15 ns breakpoint
 grid. The bench's grid has corners every 0.5 ns for 24 ns, which covers the strobe, the decision
