@@ -211,3 +211,13 @@ corners on the present generator, loaded by an integrator core and both comparat
 The gap stays within 5 ns to 15 ns, CLKO leads STB by at least 4 ns (3 ns beyond the 1 ns
 bridge delay), and the smallest step of the order at ff_cold is 0.42 ns, against 0.28 ns for
 the first generator in the same bench (design-review finding R13).
+
+Comparator threshold after the ramp mend
+----------------------------------------
+
+After the bench was changed to run the supply ramp at reltol 1e-4, comp_threshold was rerun
+alone at ss_cold with its 30 mismatch samples
+(``signoff sim signoff/birca.toml comp_threshold --corner ss_cold --samples 30``). Every
+sample finished, and the worst error was 12.98 mV (sample 26) against the 45 mV limit, with
+1.49 mV without mismatch. Samples 2 and 10, which had stopped in the sign-off run, read
+7.08 mV and 1.80 mV.

@@ -40,13 +40,18 @@ capacitors of a pair drops out of the differential transfer.
 
 ## Results
 
-The figures come from the `.ci/run` of this landing on a fresh clone, in which both
-configurations of `signoff/` ran side by side. The rows of `signoff/birca.toml` simulate the
-schematics with their estimated wire loads. The drawn integrator core is judged in
-`signoff/integrator_core.toml` on its extracted layout (capacitance only), with the bias cell,
-clock generator and comparators from their schematics. Nothing is from the model yet. Limits
-are the specification's, and rows that are not met stand in `signoff/pending` with their
-reasons.
+The figures come from one `.ci/run` on a fresh clone, in which both configurations of
+`signoff/` ran side by side (4737 s for birca.toml, 741 s for integrator_core.toml). That run
+ended in SIGNOFF FAIL for three items, which were then mended: the cyclic step with d = 0
+(356.6 ns at ss_cold) counted in settle_ns and now has a row of its own, two mismatch samples of
+comp_threshold stopped in the supply ramp and the bench now runs the ramp at reltol 1e-4 (its
+30 samples were rerun alone), and the planted comparator fault could not be judged while that
+row failed. The rows of `signoff/birca.toml` simulate the schematics with their estimated wire
+loads. The drawn integrator core is judged in `signoff/integrator_core.toml` on its extracted
+layout (capacitance only), with the bias cell, clock generator and comparators from their
+schematics, and a second run of that configuration alone ended in SIGNOFF OPEN. Nothing is from
+the model yet. Limits are the specification's, and rows that are not met stand in
+`signoff/pending` with their reasons.
 
 | Row | Figure | Limit | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -59,7 +64,7 @@ reasons.
 | phase_margin | 84.90 deg | at least 60 deg | ff_cold | schematic | int_loop |
 | cm_phase_margin | 86.88 deg | at least 60 deg | ff_cold | schematic | int_loop |
 | bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | bias_startup |
-| comparator_threshold | COMPARATOR_RESULT | at most 45 mV | ss_cold | schematic | comp_threshold |
+| comparator_threshold | 12.98 mV, worst of 30 samples (rerun alone after the mend; 1.49 mV without mismatch) | at most 45 mV | ss_cold | schematic | comp_threshold |
 | sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | cs_mismatch |
 | core_settling | 351.9 ns at ss_hot, 374.7 ns cyclic at ss_cold, open | at most 350 ns | ss_hot | extracted | int_settle |
 | sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
