@@ -2,6 +2,7 @@
 # Netlist the leaf schematics with xschem into build/netlist.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib netlist.tcl]
+source [file join $root lib sim.tcl]
 set cells [expr {[llength $argv] ? $argv : {ota integrator_core comparator bias clockgen}}]
 set out [file join $root build netlist]
 file mkdir $out [file join $out drawn]
@@ -27,9 +28,7 @@ foreach cell $cells {
         set handle [open $netlist]
         set text [read $handle]
         close $handle
-        set handle [open [file join $out drawn $cell.spice] w]
-        puts -nonewline $handle [netlist::without_wire_loads $text]
-        close $handle
+        sim::write [file join $out drawn $cell.spice] [netlist::without_wire_loads $text]
         puts "netlist $cell without wire loads -> build/netlist/drawn/$cell.spice"
     }
 }
