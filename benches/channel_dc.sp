@@ -28,7 +28,13 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin0/2}
 * Every measure runs in the control block: a .meas card makes ngspice run the deck a
 * second time, and the second run gets no sequencer, because a vvp simulation loads once.
 .control
+* reltol 1e-4 through the supply ramp, where 5e-4 stopped mismatch samples at 1.08 V
+option reltol=1e-4
+stop when time > $&tramp_c
 run
+delete all
+option reltol=5e-4
+resume
 
 * code after each measured conversion, read in the middle of VALID
 let at1 = t0_c + 97*tphase_c

@@ -47,4 +47,5 @@ Bword word 0 v=(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 
 * corner (doc/design_notes.rst)
 .option method=trap chgtol=3e-14 reltol=5e-4
 .csparam vdd_c={vdd}
+.csparam tramp_c={tramp}
 .csparam vcm_c={vcm}

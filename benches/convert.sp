@@ -14,7 +14,13 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin/2})
 .csparam tphase_c={tphase}
 
 .control
+* reltol 1e-4 through the supply ramp, where 5e-4 stopped mismatch samples at 1.08 V
+option reltol=1e-4
+stop when time > $&tramp_c
 run
+delete all
+option reltol=5e-4
+resume
 let at = t0_c + 49*tphase_c
 meas tran word1 find v(word) at=$&at
 meas tran valid1 find v(valid) at=$&at
