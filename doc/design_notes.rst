@@ -184,11 +184,26 @@ and drops quotes, so the shell line is a pipeline without quotes.
 Integrator
 ----------
 
-**Slow cyclic step at ss_cold (open).** With the VCM gates widened (design-review finding R12),
+**Slow cyclic step at ss_cold.** With the VCM gates widened (design-review finding R12),
 the level steps settle within 335.6 ns at every corner, but the first cyclic step with d = 0
-takes 356.6 ns at ss_cold (sign-off run of birca.toml), against 203.4 ns at tt. In the cyclic
+took 356.6 ns at ss_cold (sign-off run of birca.toml), against 203.4 ns at tt. In the cyclic
 steps beta is 0.3 and C1 and C3 take VCM through two mid-rail gates, which are slowest at 1.08 V
-and 0 C. The step is held to 350 ns by the project's row cyclic_settling.
+and 0 C. The step is held to 350 ns by the project's row cyclic_settling. The ota's tail went
+from 16 uA to 20 uA and its sinks from 12 uA to 14 uA, so the output branches keep 4 uA and the
+input pair gains about a quarter in gm, for 4.8 uW more. int_settle on the schematic
+(``signoff sim signoff/birca.toml int_settle``) then read 339.8 ns for the cyclic step at
+ss_cold, and 330.1 ns against 335.6 ns for the worst counting case there.
+
+**The sensor sets the counting settling.** The flip step's last 0.1% decays with a time
+constant of 42 ns to 47 ns, which the ota does not have. Each phase a floating input capacitor
+arrives at an input from the other one, so the sensor gives 0.3 pF times the 0.5 V difference,
+its 2 pF drops by about 65 mV, and it recovers through its 20 kOhm, with 20 kOhm x 2.3 pF =
+46 ns. In a copy of the level step to -1 at tt (new ota, reltol 1e-5 throughout, the error read
+from the waveform), the core settled in 294 ns with the sensor of the specification and in
+155 ns with its resistors at 20 Ohm. About 140 ns of the 350 ns thus go to the sensor's recovery
+at every corner, and the output error follows the sensor's own error at about 0.4 of it. Only a
+smaller kick helps: less capacitance on the input capacitors' bottom plates and less coupling
+between the two, which swing opposite ways. The bench keeps the specification's sensor.
 
 **The integrator loop oscillated near 60 MHz.** In the first channel runs the outputs rang at
 about 70 MHz with 100 mV of amplitude, in reset and in counting, from the supply ramp on. The
@@ -282,6 +297,14 @@ of that deck, the stop went away only when the mode outputs of the sequencer wer
 through the dac bridge (the input bridges, the code outputs and the co-simulation alone did not
 matter), and a 1 kOhm resistor after the bridge, 2 ns bridge edges or gear each moved it. The
 mode interface is the place to look next.
+
+**Mismatch samples stopped in the supply ramp.** In the first ``make yield`` run, at 1.08 V on
+the typical process, samples 3 and 6 of channel_dc stopped with 'timestep too small' at 0.79 us
+and 0.77 us, in the supply ramp. The channel decks now run the ramp at reltol 1e-4 and go back
+to 5e-4 after it (``stop when``, ``delete all``, ``resume``, as comp_threshold does). Sample 3's
+own deck then ran through the ramp and on to 30 us, and sample 6's through the ramp. A first
+version without ``delete all`` stopped again at once after ``resume``, and the convert deck
+read nothing; the breakpoint has to be deleted.
 
 
 **A .meas card ran the channel twice, the second time without its sequencer.** With .meas

@@ -6,11 +6,11 @@ set out [expr {[info exists ::env(BIRCA_LAYOUT)] ? $::env(BIRCA_LAYOUT) : "$root
 # parallel copies and NAME/k one copy
 set ota_rows {
     {{n VSS {MSINKN/1 MSINKP/1 MSINKP/2 MSINKN/2 MSINKN/3 MSINKP/3 MSINKP/4 MSINKN/4
-             MSINKN/5 MSINKP/5 MSINKP/6 MSINKN/6 MNCN MNCP MBOOSTN MBOOSTP}}}
+             MSINKN/5 MSINKP/5 MSINKP/6 MSINKN/6 MSINKN/7 MSINKP/7 MNCN MNCP MBOOSTN MBOOSTP}}}
     {{n VSS {MNREF MRCAS MRBOOST MPCSINK}} {p VDD {MREF MNFEED MRLOAD MPCAS MBLOADN MBLOADP}}}
     {{p tail {MINP/1 MINN/1 MINN/2 MINP/2 MINP/3 MINN/3 MINN/4 MINP/4 MINP/5 MINN/5 MINN/6 MINP/6}}
      {p source_n {MPCN}} {p source_p {MPCP}}}
-    {{p VDD {MTAIL/1 MTAIL/2 MTAIL/3 MTAIL/4 MTAIL/5 MTAIL/6 MTAIL/7 MTAIL/8 MTOPN MTOPP}}}
+    {{p VDD {MTAIL/1 MTAIL/2 MTAIL/3 MTAIL/4 MTAIL/5 MTAIL/6 MTAIL/7 MTAIL/8 MTAIL/9 MTAIL/10 MTOPN MTOPP}}}
     {{n VSS {MS*N}} {p VDD {MS*P}}}
 }
 set ota_caps {
@@ -60,10 +60,12 @@ proc microns {value} {
 
 # Wire coupling between the two plates of a cap adds to it, and unequally so between C1 and
 # C2, and coupling between top plates loads the virtual grounds. Tracks therefore come in
-# groups with an empty track between them: a virtual ground, the top plates (each on its
-# own), an output, other nets, their complements (names ending in B, which swing the other
-# way), the other output, bottom plates, the other virtual ground. The two sides swap from
-# one channel to the next. Trunks keep the same groups 2 um apart.
+# groups with an empty track between them: a virtual ground, the top plates, an output,
+# other nets, their complements (names ending in B, which swing the other way), the other
+# output, bottom plates, the other virtual ground. Top plates, other nets and bottom plates
+# also keep an empty track between members, because pairs such as DP and DN or C1PO and
+# C1NO swing opposite ways. The two sides swap from one channel to the next. Trunks keep
+# the same groups 2 um apart.
 proc group {net} {
     if {$net in $::tops} { return 0 }
     if {$net in $::bottoms} { return 3 }
@@ -88,7 +90,7 @@ proc arrange {nets} {
         lset groups $slot [concat [lindex $groups $slot] [list $net]]
     }
     set order {}
-    foreach members $groups spaced {0 1 0 0 0 0 0 0} {
+    foreach members $groups spaced {0 1 0 1 0 0 1 0} {
         foreach net $members {
             lappend order $net
             if {$spaced} { lappend order {} }

@@ -88,13 +88,14 @@ C {lab_pin.sym} 920 500 0 1 {name=l32 lab=VSS}
 T {half unit, 1 uA} 870 550 0 0 0.2 0.2 {}
 
 T {input pair and folding sinks} 1300 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MTAIL l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MTAIL l=1u w=5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l34 lab=IB}
 C {lab_pin.sym} 1520 30 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 1520 0 0 1 {name=l36 lab=VDD}
-T {eight units, 16 uA; keeps 0.23 V
-at 1.08 V with the input at 0.35 V} 1470 50 0 0 0.2 0.2 {}
+T {ten units, 20 uA, at the current density
+of the eight that kept 0.23 V at 1.08 V
+with the input at 0.35 V} 1470 50 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 250 0 0 {name=MINP l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=l37 lab=tail}
@@ -106,21 +107,22 @@ C {lab_pin.sym} 1720 220 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 1680 250 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} 1720 280 0 1 {name=l43 lab=fold_p}
 C {lab_pin.sym} 1720 250 0 1 {name=l44 lab=tail}
-T {8 uA each at 0.13 uA/um, weak inversion:
-gm about 170 uS. Bulk on the common source,
-so the input works down to 0.1 V} 1270 300 0 0 0.2 0.2 {}
+T {10 uA each at 0.17 uA/um, near weak inversion;
+8 uA gave gm about 170 uS and a cyclic step of
+356.6 ns at ss_cold, 10 uA gives 339.8 ns. Bulk on
+the common source, so the input works down to 0.1 V} 1270 300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MSINKN l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MSINKN l=2u w=8u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=l45 lab=fold_n}
 C {lab_pin.sym} 1280 500 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 1320 530 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1320 500 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MSINKP l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MSINKP l=2u w=8u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 470 0 1 {name=l49 lab=fold_p}
 C {lab_pin.sym} 1680 500 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 1720 530 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1720 500 0 1 {name=l52 lab=VSS}
-T {six units, 12 uA: 8 uA of the pair
+T {seven units, 14 uA: 10 uA of the pair
 plus 4 uA for the output branch} 1270 550 0 0 0.2 0.2 {}
 
 T {output branches} 2100 -120 0 0 0.3 0.3 {}
