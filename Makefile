@@ -1,7 +1,7 @@
 # BIRCA: every run is a Tcl script behind a target
 TCLSH ?= tclsh
 
-.PHONY: all netlists rtl layout convert test unit signoff overrange comparator-nominal yield crossed clean
+.PHONY: all netlists rtl layout layout-png convert test unit signoff overrange comparator-nominal yield crossed clean
 
 all: netlists rtl layout
 
@@ -13,6 +13,10 @@ rtl:
 
 layout: netlists
 	$(TCLSH) scripts/layout.tcl
+
+# doc/integrator_core_layout.png, committed with this generator
+layout-png: layout
+	$(TCLSH) scripts/layout_png.tcl
 
 convert: all
 	$(TCLSH) scripts/convert.tcl $(VIN)

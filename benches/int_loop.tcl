@@ -12,6 +12,8 @@ set handle [open $env(SIGNOFF_NETLIST)]
 set cells [read $handle]
 close $handle
 sim::write [file join $dir loop_cells.spice] [loop::break_netlist $cells]
+# the CMFB sense net: inside the ota instance of a schematic, flat in an extracted core
+lassign [loop::cmfb_names $cells] cmnet cmgate cmsource
 
 set fixture {
 .include "HEADER"
@@ -63,7 +65,7 @@ Vdhb dhb 0 pwl(0 0 {tramp} {vdd})
 Vdl dl 0 pwl(0 0 {tramp} {vdd})
 Vinp inp_s 0 pwl(0 0 {tramp} {vcm})
 Vinn inn_s 0 pwl(0 0 {tramp} {vcm})
-.save v(xdut.xp) v(xdut.xn) v(xdut.xota.cmfb) v(xdut.c3po) v(xdut.c3no) v(outp) v(outn)
+.save v(xdut.xp) v(xdut.xn) v($cmnet) v(xdut.c3po) v(xdut.c3no) v(outp) v(outn)
 * reltol 1e-4, because looser settings stopped this run with 'timestep too small'
 .option reltol=1e-4
 .tran 5n {tstop} 0 20n
@@ -72,7 +74,7 @@ run
 let last = length(time) - 1
 let xp_end = v(xdut.xp)\[last\]
 let xn_end = v(xdut.xn)\[last\]
-let cmfb_end = v(xdut.xota.cmfb)\[last\]
+let cmfb_end = v($cmnet)\[last\]
 let c3p_end = v(xdut.c3po)\[last\]
 let c3n_end = v(xdut.c3no)\[last\]
 let outp_end = v(outp)\[last\]
@@ -118,14 +120,14 @@ Rhc3p xdut.c3po hold_c3p 10meg
 Vhc3p hold_c3p 0 $c3p_end
 Rhc3n xdut.c3no hold_c3n 10meg
 Vhc3n hold_c3n 0 $c3n_end
-Rhcm xdut.xota.cmfb hold_cm 5meg
+Rhcm $cmnet hold_cm 5meg
 Chcm hold_cm 0 1
 Rhcs hold_cm servo 1
 Bservo servo 0 v={cmfb_source + 10*((v(outp) + v(outn))/2 - v(vcm))}
 .control
 op
 let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-let sense_shift_mv = 1000*(v(xdut.xota.cmfb) - $cmfb_end)
+let sense_shift_mv = 1000*(v($cmnet) - $cmfb_end)
 print out_cm_error_mv sense_shift_mv
 
 alterparam acp = 0.5
@@ -156,13 +158,13 @@ alterparam ain = 0
 alterparam acc = 1
 reset
 ac dec 40 1k 1g
-let tv = -v(xdut.xota.cmfb)/v(xdut.xota.cmfb_gate)
+let tv = -v($cmnet)/v($cmgate)
 set second = \"\$curplot\"
 alterparam acc = 0
 alterparam aci = 1
 reset
 ac dec 40 1k 1g
-let ir = i(v.xdut.xota.vloopc)
+let ir = i($cmsource)
 let ti = ir/(1 - ir)
 let tvc = {\$second}.tv
 let loop_cm = (tvc*ti - 1)/(tvc + ti + 2)

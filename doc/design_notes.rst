@@ -369,22 +369,40 @@ P1FB 45 fF, SWD and SWDB 55 fF). The virtual grounds and outputs now take opposi
 every channel and swap sides from channel to channel, and complements form their own group.
 XN to XP is 7 fF, OUTP to OUTN 17 fF, and the complement couplings are under 0.2 fF.
 
-**Extracted settling (open).** Every extracted case of int_settle is slower than the schematic
-without wire loads. In the sign-off run of integrator_core.toml the worst case reads 333.5 ns at
-tt, 351.9 ns at ss_hot (the level step to -1), 374.7 ns at ss_cold (the cyclic step with
-d = 0) and 316.4 ns at ff_cold. An earlier side run, which held each case to 0.025% of its own
-step, read 354.7 ns at tt for the level step to +1 against 327.1 ns on the schematic without
-wire loads. Removing the extracted wiring of one group of nets at a time (in copies, tt, that
-level step) gave -0.7 ns for the ota's own nets, -4 ns for XP, XN, OUTP and OUTN, -3.6 ns for
-the switch clocks, -3.5 ns for the top plates, nothing for DP and DN, and -23 ns for everything
-but the ota, the virtual grounds and the outputs. No single group dominates, so the row needs
-about half the wiring (a denser floorplan) or a faster OTA and switch drivers. Moving the
+**Extracted settling.** Every extracted case of int_settle is slower than the schematic
+without wire loads. In the sign-off run of integrator_core.toml on the first layout the worst
+counting case read 333.5 ns at tt, 351.9 ns at ss_hot (the level step to -1) and 316.4 ns at
+ff_cold, and the cyclic step with d = 0 374.7 ns at ss_cold. An earlier side run, which held
+each case to 0.025% of its own step, read 354.7 ns at tt for the level step to +1 against
+327.1 ns on the schematic without wire loads. Removing the extracted wiring of one group of nets
+at a time (in copies, tt, that level step) gave -0.7 ns for the ota's own nets, -4 ns for XP,
+XN, OUTP and OUTN, -3.6 ns for the switch clocks, -3.5 ns for the top plates, nothing for DP
+and DN, and -23 ns for everything but the ota, the virtual grounds and the outputs. Moving the
 virtual-ground and top-plate trunks next to the rows cut XP from 130 fF to 105 fF but
-lengthened every other track and gave 371 ns at tt, so it was reverted.
+lengthened every other track and gave 371 ns at tt, so it was reverted. A copy of the level
+step to -1 at tt gave 302.6 ns on the drawn netlist and 325.7 ns on the extraction: there the
+sensor's own error was 17% larger 240 ns into the phase and the output's 30% larger, so the
+wiring adds to the kick that the sensor recovers from (section Integrator). The input
+capacitors' bottom plates IAL and IBL carried 47 fF and 50 fF of wiring, 7.9 fF of it between
+the two.
 
-**Cyclic gain of the extracted core (open).** The cyclic step with d = 0 gains 2.0141 at tt and
-2.0114 at ss_hot, against 1.9996 on the schematic, three times the 0.2% that C1 = C2 may cost.
-With the wiring of the C1 and C3 top plates removed the gain is 2.0103, without XP, XN, OUTP
-and OUTN 2.0038, and without the C1 and C3 bottom plates and DP, DN 2.0021. The likely cause is
-the coupling between bottom-plate tracks (C1PO to C1NO 28 fF, C1PO to OUTP 12 fF), which need
-the separation that the plate pairs got.
+The second attempt keeps an empty track between the members of the other-nets group and of
+the bottom plates, as the top plates had (the core grew from 403 um to 460 um in height), and
+comes with the ota's larger tail (section Integrator). IAL to IBL fell to 5.8 fF, DP to DN
+from 31.8 fF to 18.4 fF and C1PO to C1NO from 28.1 fF to 16.7 fF. int_settle on the
+extraction (``signoff sim signoff/integrator_core.toml int_settle --corner C``) then read
+324.7 ns at tt, 339.3 ns at ss_hot, 302.7 ns at ss_cold and 309.5 ns at ff_cold for the worst
+counting case, so core_settling is met. The cyclic step with d = 0 read 233.9 ns, 264.0 ns,
+380.8 ns and 196.4 ns: at ss_cold it misses 350 ns, against 339.8 ns on the schematic.
+
+**Cyclic gain of the extracted core (open).** The cyclic step with d = 0 gained 2.0141 at tt
+and 2.0114 at ss_hot on the first layout, against 1.9996 on the schematic, three times the 0.2%
+that C1 = C2 may cost. With the wiring of the C1 and C3 top plates removed the gain is 2.0103,
+without XP, XN, OUTP and OUTN 2.0038, and without the C1 and C3 bottom plates and DP, DN
+2.0021. The second layout, with the bottom-plate tracks spaced, gains 2.0136 at tt, 2.0110 at
+ss_hot, 2.0115 at ss_cold and 2.0163 at ff_cold, so the coupling between bottom-plate tracks was
+not the cause. The cause is not found yet. Among the couplings left, the wiring between C1PX
+and C1PO (2.4 fF) alone would add 0.4% to C1, and C1NX couples 9.3 fF to XP and 9.6 fF to XN
+against 3.3 fF and 0.2 fF for C1PX, because the first top-plate track of a channel lies next to
+the virtual-ground track, whose side swaps from channel to channel. None of these was removed
+one at a time on this layout.

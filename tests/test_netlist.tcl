@@ -27,6 +27,31 @@ test loop_needs_cmfb_gate {
     catch {loop::break_netlist [string map {" cmfb VDD" " other VDD"} [case_text netlist_core.spice]]}
 } 1
 
+test loop_flat_breaks_gates_only {
+    set text [loop::break_netlist [case_text netlist_core_flat.spice]]
+    list [regexp -all -line {^X[02] xota_tail XPO xota_fold_n} $text] [regexp -all -line {^X1 xota_tail XNO } $text] \
+        [regexp -line {^X3 VDD cmfb_gate xota_source_n} $text] [regexp -line {^X4 xp p1ef iar} $text] \
+        [regexp -line {^X5 OUTP xota_cmfb cap_cmim} $text] [regexp -line {^C0 xp xn 7.7f$} $text] \
+        [regexp -line {^Vloopn XNO xn dc 0 ac \{acn\}$} $text] [regexp -line {^Vloopc cmfb_gate xota_cmfb dc 0 ac \{acc\}$} $text]
+} {2 1 1 1 1 1 1 1}
+
+test loop_flat_sources_inside_the_core {
+    set lines [split [loop::break_netlist [case_text netlist_core_flat.spice]] \n]
+    expr {[lsearch -regexp $lines {^Iloopc }] < [lsearch -regexp $lines {^\.ends}]}
+} 1
+
+test loop_flat_needs_cmfb_gate {
+    catch {loop::break_netlist [string map {"VDD xota_cmfb" "VDD xota_other"} [case_text netlist_core_flat.spice]]}
+} 1
+
+test loop_needs_the_core {
+    catch {loop::break_netlist [string map {integrator_core other_cell} [case_text netlist_core_flat.spice]]}
+} 1
+
+test loop_names_follow_the_netlist {
+    list [lindex [loop::cmfb_names [case_text netlist_core.spice]] 0] [lindex [loop::cmfb_names [case_text netlist_core_flat.spice]] 2]
+} {xdut.xota.cmfb v.xdut.vloopc}
+
 test mismatch_one_percent {
     set text [mismatch::pairs [case_text netlist_core.spice] integrator_core {{XCIA XCIB} {XCRA XCRB}} 0.01]
     regexp -line {^XCIA \S+ \S+ cap_cmim w=(\S+)} $text -> first
