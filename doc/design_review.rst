@@ -48,7 +48,9 @@ Serious findings
      - serious
      - The input is on from before reset, so the measured step is the floating capacitors'
        own flip. The bench runs with reltol 1e-5.
-     - int_settle prints ``sensor_error_uv`` at 350 ns beside ``settle_ns``.
+     - int_settle prints ``sensor_error_uv`` at 350 ns beside ``settle_ns``. The flip itself
+       still kicks the sensor every phase: a copy of int_settle with the sensor's resistors at
+       20 Ohm settled in 155 ns against 294 ns (``doc/design_notes.rst``, Integrator).
    * - R5
      - kT/C was counted for one sampling capacitor instead of four, which overstated SNDR.
      - serious
@@ -210,7 +212,9 @@ corners and the channel simulated at the typical corner.
      - int_settle prints ``settle_high_ns`` and ``settle_low_ns`` (level from 0 to +1 and
        -1) beside the input flip, and its ``settle_ns`` for the row settling is the worst of
        the three. ``settle_cyclic_ns`` (a cyclic step with d = 0) is held to the same limit by
-       the project's row cyclic_settling, which misses at ss_cold (``signoff/pending``).
+       the project's row cyclic_settling, in birca.toml on the schematic and in
+       integrator_core.toml on the extracted core. With the ota's tail at 20 uA the schematic
+       reads 339.8 ns at ss_cold; the extracted core misses there (``signoff/pending``).
    * - R13
      - The order margin at the phase boundary was 0.27 ns at ff_cold.
      - serious

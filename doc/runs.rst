@@ -160,12 +160,17 @@ ran without mismatch.
    * - comp_threshold error_mv (at most 45)
      - 3.42
      - 8.07
-     - stopped
+     - stopped; 3.07 when rerun
      - 8.89
 
 Every block kept its figures at the crossings but one run: comp_threshold at ss_passive_fast
 stopped with 'timestep too small' at 0.396 us, during the supply ramp and before the first clock
-edge, with ngspice naming vrefp. The case stands in ``signoff/pending``.
+edge, with ngspice naming vrefp. After comp_threshold took the supply ramp at reltol 1e-4
+(``doc/design_notes.rst``), that case alone was rerun with
+``signoff sim scripts/crossed.toml comp_threshold --corner ss_passive_fast`` on commit c96ed47
+(the ota with its 20 uA tail, schematics with estimated wire loads): it finished and read
+3.07 mV (thresholds +128.07 mV and -125.87 mV, 7.17 uW, 471 s of ngspice CPU). The other
+columns were not rerun on the new ota.
 
 Clock generator order
 ---------------------
