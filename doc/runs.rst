@@ -52,11 +52,14 @@ One conversion and its CPU time
 corner, and prints the code with the ngspice time of the run. The budget of design-review
 finding R6 is 60 s of ngspice for one conversion.
 
-The run of this landing converted 0.2 V to code 820 (ideal 819.2). It took 13 minutes of wall
-time for 62 phases (the supply ramp, 12 reset phases and 50 phases of conversion) on a machine
-that ran eight other simulations, about 12 s a phase or 10 minutes a conversion, far over the
-60 s budget. The channel decks use reltol 5e-4 and a 50 ns step cap. The profile and what was
-tried are in ``doc/design_notes.rst``, and the miss stands in ``signoff/pending``.
+The first run converted 0.2 V to code 820 (ideal 819.2). It took 13 minutes of wall time for
+62 phases (the supply ramp, 12 reset phases and 50 phases of conversion) on a machine that ran
+eight other simulations, about 12 s a phase or 10 minutes a conversion, far over the 60 s
+budget. With the lean clock generator, the breakpoint grid, the ramp at reltol 1e-4 and the ota
+with its 20 uA tail (the tree of commit c96ed47), ``make convert VIN=0.2`` again gave code 820,
+in 261.5 s of ngspice CPU and 270 s of wall time. The channel decks use reltol 5e-4 after the
+ramp and a 50 ns step cap. The profile and what was tried are in ``doc/design_notes.rst``, and
+the miss stands in ``signoff/pending``.
 
 OTA gain under mismatch
 -----------------------
