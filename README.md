@@ -36,49 +36,50 @@ capacitors of a pair drops out of the differential transfer.
 | clockgen | `xschem/clockgen.sch` | 44 transistors: non-overlapping P1, P2 with early phases, CLKO from the gap, one gate delay to STB, and STB releasing the next phase |
 | channel | `spice/channel.spice` | The blocks above, the sequencer in d_cosim and the mode drivers |
 | sequencer | `rtl/sequencer.sv` | Phase count, mode outputs, decision capture and code reconstruction |
-| layout | `layout/integrator_core.tcl` | Magic script: the integrator core with the ota as its own cell, switch rows and a 4 x 4 common-centroid cap_cmim array in a dummy ring |
+| layout | `layout/integrator_core.tcl` | Magic script: the integrator core with the ota as its own cell, switch rows and a 4 x 4 common-centroid cap_cmim array in a dummy ring; picture in `doc/integrator_core_layout.png` |
 
 ## Results
 
-The figures come from one `.ci/run` on a fresh clone, in which both configurations of
-`signoff/` ran side by side (4737 s for birca.toml, 741 s for integrator_core.toml). That run
-ended in SIGNOFF FAIL for three items, which were then mended: the cyclic step with d = 0
-(356.6 ns at ss_cold) counted in settle_ns and now has a row of its own, two mismatch samples of
-comp_threshold stopped in the supply ramp and the bench now runs the ramp at reltol 1e-4 (its
-30 samples were rerun alone), and the planted comparator fault could not be judged while that
-row failed. The rows of `signoff/birca.toml` simulate the schematics with their estimated wire
-loads. The drawn integrator core is judged in `signoff/integrator_core.toml` on its extracted
-layout (capacitance only), with the bias cell, clock generator and comparators from their
-schematics, and a second run of that configuration alone ended in SIGNOFF OPEN. Nothing is from
-the model yet. Limits are the specification's, and rows that are not met stand in
-`signoff/pending` with their reasons.
+Limits are the specification's, and rows that are not met stand in `signoff/pending` with their
+reasons. Nothing is from the model yet. The rows of `signoff/birca.toml` simulate the schematics
+with their estimated wire loads. The drawn ota and integrator core are judged in
+`signoff/integrator_core.toml` on their extracted layout (capacitance only), with the bias cell,
+clock generator and comparators from their schematics; signoff files those rows as ROW/schematic
+items, because it counts a row as extracted only when every cell of its bench is drawn, and the
+rows themselves stand in `signoff/pending` with a 'tool:' reason.
 
-| Row | Figure | Limit | Worst corner | Source | Bench |
+The figures below are from the runs named in the last column, on the present design (the ota
+with its 20 uA tail): `signoff run signoff/integrator_core.toml` on commit 59b4546 (SIGNOFF
+OPEN), and `signoff sim signoff/birca.toml BENCH --corner C` for the channel at ss_cold and
+ff_cold and for int_settle at tt and ss_cold. The figures of the other birca.toml rows are from
+the last whole `.ci/run` (commit 77d82e0), before the ota's tail grew from 16 uA to 20 uA; that
+run ended in SIGNOFF FAIL on three items that were mended afterwards (`doc/design_notes.rst`).
+
+| Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | channel_dc |
-| transfer_error | 0.667 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | channel_dc |
-| power | 59.9 uW (38.0 uW to 75.0 uW over the corners) | at most 120 uW | tt | schematic | channel_dc |
-| ota_gain | 75.33 dB | at least 66 dB | ss_hot | schematic | ota_ac |
-| settling | 335.6 ns, the level step to -1 | at most 350 ns | ss_cold | schematic | int_settle |
-| cyclic_settling (project row) | 356.6 ns, open | at most 350 ns | ss_cold | schematic | int_settle |
-| phase_margin | 84.90 deg | at least 60 deg | ff_cold | schematic | int_loop |
-| cm_phase_margin | 86.88 deg | at least 60 deg | ff_cold | schematic | int_loop |
-| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | bias_startup |
-| comparator_threshold | 12.98 mV, worst of 30 samples (rerun alone after the mend; 1.49 mV without mismatch) | at most 45 mV | ss_cold | schematic | comp_threshold |
-| sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | cs_mismatch |
-| core_settling | 351.9 ns at ss_hot, 374.7 ns cyclic at ss_cold, open | at most 350 ns | ss_hot | extracted | int_settle |
+| transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | last CI, channel_dc |
+| transfer_error | 0 LSB at ss_cold and ff_cold; 0.667 LSB at ss_hot in the last CI | at most 4 LSB | ss_hot | schematic | channel_dc |
+| power | 81.0 uW at ff_cold, 41.1 uW at ss_cold; 59.9 uW at tt in the last CI, with 4.8 uW less in the ota | at most 120 uW | tt | schematic | channel_dc |
+| ota_gain | 75.89 dB | at least 66 dB | ss_hot | extracted ota | integrator_core.toml, ota_ac |
+| settling, core_settling | 339.3 ns, the level step to -1 (302.7 ns to 339.3 ns over the corners) | at most 350 ns | ss_hot | extracted core | integrator_core.toml, int_settle |
+| settling | 330.1 ns at ss_cold, 311.0 ns at tt | at most 350 ns | ss_cold | schematic | int_settle |
+| cyclic_settling (project row) | 339.8 ns at ss_cold on the schematic; 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | int_settle |
+| phase_margin | 83.95 deg | at least 60 deg | ff_cold | extracted core | integrator_core.toml, int_loop |
+| cm_phase_margin | 86.67 deg | at least 60 deg | ff_cold | extracted core | integrator_core.toml, int_loop |
+| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | last CI, bias_startup |
+| comparator_threshold | 12.98 mV, worst of 30 samples (1.49 mV without mismatch) | at most 45 mV | ss_cold | schematic | comp_threshold, before the ota's change |
+| sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | last CI, cs_mismatch |
 | sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
 | sequencer_bench, sequencer_reset, flow rows | not built | | | | |
 
-Other figures of the same run follow. Each channel_dc run took 1590 s to 1680 s of ngspice CPU
-for its eight conversions, against 60 s a conversion in the budget. At the phase boundary into
-the first cyclic step the order margin was 0.37 ns to 0.78 ns, and CLKO led STB by 5.3 ns to
-10.4 ns. VCMI was 0.164 V to 0.217 V, and the bias cell drew 6.4 uW to 12.1 uW. The OTA with
-the bias cell drew 30.1 uW to 58.0 uW. The loop crossover was 11.9 MHz to 17.6 MHz
-differential and 7.6 MHz to 9.4 MHz common mode. The drawn core passed the kit's KLayout DRC
-deck and LVS, with 85,864 um2 for the core and 15,365 um2 for the ota, and lvs caught its
-planted fault. The crossed corners, the clock generator's order at every corner and the OTA
-under mismatch are in `doc/runs.rst`.
+The drawn core passes the kit's KLayout DRC deck and LVS, with 98,011 um2 for the core and
+17,120 um2 for the ota and 3.97 pF of extracted wiring capacitance in the core, and lvs catches
+its planted fault (`tests/faults/core_c2_virtual_ground.patch`). Its picture is
+`doc/integrator_core_layout.png` (`make layout-png`). The extracted core's cyclic step gains
+2.011 to 2.016 against 1.9996 on the schematic (`signoff/pending`). A channel_dc run takes
+about 1,750 s of ngspice CPU for its eight conversions, against 60 s a conversion in the
+budget. The crossed corners, the clock generator's order at every corner, the OTA under
+mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
 
 ## Setting up
 
@@ -102,7 +103,9 @@ Longer runs are make targets of their own and their results are kept in `doc/run
 `make overrange` (the channel at +-0.55 V), `make comparator-nominal` (the comparator without
 mismatch at ss_cold, ss_hot and 1.08 V at 27 C), `make crossed` (each block's shortest bench at
 crossed corners of supply, temperature and passives) and `make yield` (the channel over 40
-mismatch samples at 1.08 V). `make layout` draws the integrator core into `build/layout`.
+mismatch samples at 1.08 V). `make layout` draws the integrator core into `build/layout`, and
+`make layout-png` renders it to `doc/integrator_core_layout.png` with KLayout's Python module
+(`$PYTHON_EXE`).
 
 ## Layout of the repository
 
