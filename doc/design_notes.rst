@@ -299,12 +299,12 @@ matter), and a 1 kOhm resistor after the bridge, 2 ns bridge edges or gear each 
 mode interface is the place to look next.
 
 **Mismatch samples stopped in the supply ramp.** In the first ``make yield`` run, at 1.08 V on
-the typical process, samples 3 and 6 of channel_dc stopped with 'timestep too small' at 0.79 us
-and 0.77 us, in the supply ramp. The channel decks now run the ramp at reltol 1e-4 and go back
-to 5e-4 after it (``stop when``, ``delete all``, ``resume``, as comp_threshold does). Sample 3's
-own deck then ran through the ramp and on to 30 us, and sample 6's through the ramp. A first
-version without ``delete all`` stopped again at once after ``resume``, and the convert deck
-read nothing; the breakpoint has to be deleted.
+the typical process, samples 3, 6, 30 and 39 of channel_dc stopped with 'timestep too small'
+between 0.77 us and 0.82 us, in the supply ramp. The channel decks now run the ramp at reltol
+1e-4 and go back to 5e-4 after it (``stop when``, ``delete all``, ``resume``, as comp_threshold
+does). The stopped samples' own decks, with that change and nothing else, then ran to the end
+(``doc/runs.rst``). A first version without ``delete all`` stopped again at once after
+``resume``, and the convert deck read nothing; the breakpoint has to be deleted.
 
 
 **A .meas card ran the channel twice, the second time without its sequencer.** With .meas

@@ -111,6 +111,192 @@ point, just outside the 10 mV that the small-signal benches aim for. The gain is
 and is not affected, but the CMFB offset under mismatch also moves the comparator thresholds,
 which comparator_threshold measures with the core's mismatch included.
 
+Mismatch yield
+--------------
+
+``make yield`` runs channel_dc over 40 fixed-seed mismatch samples (seeds 1 to 40) at 1.08 V on
+the typical process at 27 C, and judges each sample on the transfer error of its seven inputs
+(at most 4 LSB). It ran once, as ``tclsh scripts/yield.tcl 6`` (six samples at a time), on a
+clone of commit ff51b95: the schematics with their estimated wire loads, the ota with its former
+16 uA tail, and the channel deck before it took the supply ramp at reltol 1e-4. It printed
+``yield = 36/40 within 4.0 LSB``. The four failing samples, 3, 6, 30 and 39, gave no code: each
+stopped with 'timestep too small' between 0.77 us and 0.82 us, in the supply ramp. No sample that
+finished missed the limit.
+
+The four stopped samples were then rerun from their own decks of that run with one change, the
+supply ramp at reltol 1e-4 and 5e-4 after it (commit 54fdf56), outside signoff. All four
+finished within the limit, so on that design every one of the 40 samples converts within
+0.833 LSB once the simulator gets through the ramp. The code at 0 V, the channel's offset under
+mismatch, lies between -14 and +23 LSB. The yield was not rerun with the ota's 20 uA tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes at -0.45, -0.3, -0.15, 0, 0.15, 0.3, 0.45 V
+     - Transfer error (LSB)
+     - ngspice CPU (s)
+   * - 1
+     - -1831 -1216 -602 13 627 1242 1856
+     - 0.500
+     - 1893.6
+   * - 2
+     - -1836 -1220 -605 10 625 1240 1855
+     - 0.833
+     - 1882.7
+   * - 3
+     - stopped at 0.79 us in the supply ramp; rerun: -1830 -1215 -600 14 629 1244 1859
+     - rerun: 0.500
+     - 7.8; rerun: 1772.7
+   * - 4
+     - -1824 -1209 -593 22 637 1252 1867
+     - 0.667
+     - 1874.5
+   * - 5
+     - -1838 -1223 -608 7 622 1237 1852
+     - 0.000
+     - 1892.3
+   * - 6
+     - stopped at 0.77 us in the supply ramp; rerun: -1822 -1207 -592 23 639 1254 1869
+     - rerun: 0.500
+     - 8.7; rerun: 1773.9
+   * - 7
+     - -1857 -1242 -628 -13 602 1217 1831
+     - 0.667
+     - 1887.8
+   * - 8
+     - -1852 -1237 -623 -8 607 1222 1837
+     - 0.667
+     - 1763.4
+   * - 9
+     - -1859 -1244 -629 -14 601 1216 1831
+     - 0.000
+     - 1748.3
+   * - 10
+     - -1853 -1237 -621 -5 611 1226 1842
+     - 0.667
+     - 1752.7
+   * - 11
+     - -1849 -1234 -620 -6 609 1223 1838
+     - 0.500
+     - 1775.8
+   * - 12
+     - -1846 -1232 -617 -3 612 1226 1840
+     - 0.667
+     - 1775.1
+   * - 13
+     - -1848 -1233 -619 -4 611 1225 1840
+     - 0.333
+     - 1750.3
+   * - 14
+     - -1838 -1223 -608 7 622 1237 1852
+     - 0.000
+     - 1791.2
+   * - 15
+     - -1857 -1241 -626 -11 605 1220 1835
+     - 0.667
+     - 1788.0
+   * - 16
+     - -1851 -1236 -620 -5 610 1226 1841
+     - 0.333
+     - 1775.4
+   * - 17
+     - -1857 -1242 -626 -11 604 1219 1834
+     - 0.667
+     - 1848.3
+   * - 18
+     - -1853 -1238 -623 -8 607 1222 1837
+     - 0.000
+     - 1778.8
+   * - 19
+     - -1836 -1221 -606 8 623 1238 1852
+     - 0.667
+     - 1770.2
+   * - 20
+     - -1838 -1223 -609 6 620 1235 1850
+     - 0.667
+     - 1847.8
+   * - 21
+     - -1844 -1230 -615 0 615 1229 1844
+     - 0.667
+     - 1837.7
+   * - 22
+     - -1846 -1231 -617 -2 613 1228 1843
+     - 0.667
+     - 1833.1
+   * - 23
+     - -1841 -1226 -611 4 618 1233 1848
+     - 0.500
+     - 1860.4
+   * - 24
+     - -1837 -1221 -606 10 626 1241 1857
+     - 0.333
+     - 1829.8
+   * - 25
+     - -1838 -1223 -609 6 620 1235 1849
+     - 0.500
+     - 1840.4
+   * - 26
+     - -1851 -1235 -620 -5 610 1225 1840
+     - 0.833
+     - 1707.5
+   * - 27
+     - -1848 -1233 -619 -5 610 1224 1839
+     - 0.500
+     - 1723.1
+   * - 28
+     - -1833 -1218 -603 11 626 1241 1856
+     - 0.500
+     - 1750.4
+   * - 29
+     - -1845 -1230 -615 1 616 1231 1846
+     - 0.500
+     - 1732.3
+   * - 30
+     - stopped at 0.82 us in the supply ramp; rerun: -1855 -1239 -623 -7 609 1224 1840
+     - rerun: 0.667
+     - 8.4; rerun: 1559.3
+   * - 31
+     - -1844 -1229 -615 0 615 1230 1845
+     - 0.667
+     - 1719.8
+   * - 32
+     - -1854 -1239 -624 -9 606 1221 1836
+     - 0.000
+     - 1694.9
+   * - 33
+     - -1858 -1244 -629 -14 601 1216 1831
+     - 0.833
+     - 1642.4
+   * - 34
+     - -1836 -1221 -606 9 624 1239 1854
+     - 0.000
+     - 1688.4
+   * - 35
+     - -1855 -1240 -624 -9 606 1221 1836
+     - 0.667
+     - 1688.1
+   * - 36
+     - -1850 -1234 -619 -3 612 1227 1843
+     - 0.500
+     - 1691.3
+   * - 37
+     - -1840 -1225 -610 6 621 1236 1852
+     - 0.667
+     - 1670.0
+   * - 38
+     - -1846 -1231 -616 -1 614 1229 1844
+     - 0.000
+     - 1660.4
+   * - 39
+     - stopped at 0.82 us in the supply ramp; rerun: -1822 -1208 -593 21 636 1250 1865
+     - rerun: 0.500
+     - 8.2; rerun: 1488.9
+   * - 40
+     - -1846 -1232 -617 -2 613 1228 1842
+     - 0.667
+     - 1512.3
+
 Crossed corners
 ---------------
 
