@@ -50,8 +50,9 @@ rows themselves stand in `signoff/pending` with a 'tool:' reason.
 
 The figures below are from the runs named in the last column, on the present design (the ota
 with its 20 uA tail): `signoff run signoff/integrator_core.toml` on commit 59b4546 (SIGNOFF
-OPEN), and `signoff sim signoff/birca.toml BENCH --corner C` for the channel at ss_cold and
-ff_cold and for int_settle at tt and ss_cold. The figures of the other birca.toml rows are from
+OPEN), `signoff sim signoff/birca.toml channel_dc --corner C` at ss_cold and ff_cold, and the
+int_settle runs of the whole `.ci/run` on commit daac13e, which had not finished when this was
+written (it ran beside `make yield`). The figures of the other birca.toml rows are from
 the last whole `.ci/run` (commit 77d82e0), before the ota's tail grew from 16 uA to 20 uA; that
 run ended in SIGNOFF FAIL on three items that were mended afterwards (`doc/design_notes.rst`).
 
@@ -62,8 +63,8 @@ run ended in SIGNOFF FAIL on three items that were mended afterwards (`doc/desig
 | power | 81.0 uW at ff_cold, 41.1 uW at ss_cold; 59.9 uW at tt in the last CI, with 4.8 uW less in the ota | at most 120 uW | tt | schematic | channel_dc |
 | ota_gain | 75.89 dB | at least 66 dB | ss_hot | extracted ota | integrator_core.toml, ota_ac |
 | settling, core_settling | 339.3 ns, the level step to -1 (302.7 ns to 339.3 ns over the corners) | at most 350 ns | ss_hot | extracted core | integrator_core.toml, int_settle |
-| settling | 330.1 ns at ss_cold, 311.0 ns at tt | at most 350 ns | ss_cold | schematic | int_settle |
-| cyclic_settling (project row) | 339.8 ns at ss_cold on the schematic; 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | int_settle |
+| settling | 330.1 ns (295.4 ns to 330.1 ns over the four corners) | at most 350 ns | ss_cold | schematic | int_settle of the CI run on daac13e |
+| cyclic_settling (project row) | 339.8 ns on the schematic (152.2 ns to 339.8 ns); 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | int_settle of the CI run on daac13e, integrator_core.toml |
 | phase_margin | 83.95 deg | at least 60 deg | ff_cold | extracted core | integrator_core.toml, int_loop |
 | cm_phase_margin | 86.67 deg | at least 60 deg | ff_cold | extracted core | integrator_core.toml, int_loop |
 | bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | last CI, bias_startup |
