@@ -59,6 +59,10 @@ Vrefp refp_s 0 pwl(0 0 {tramp} {vcm + 0.25})
 Vrefn refn_s 0 pwl(0 0 {tramp} {vcm - 0.25})
 Vcm cm_s 0 pwl(0 0 {tramp} {vcm})
 Vclk clk_s 0 pulse(0 {vdd} {tclk} 2n 2n {tphase - 2n} {2*tphase})
+* Simulator breakpoints for the 15 ns after each clock edge, driving only their resistor, as in
+* int_settle: without them this run stopped at ss_hot 12 ns after a clock edge
+Vgrid grid 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 20n 0 {tphase} 0) r=0 td={tclk - 1n}
+Rgrid grid 0 1k
 Vres res_s 0 pwl(0 0 {tramp} {vdd} {tcount + 5n} {vdd} {tcount + 6n} 0)
 Vcnt cnt_s 0 pwl(0 0 {tcount + 5n} 0 {tcount + 6n} {vdd})
 Vdhb dhb 0 pwl(0 0 {tramp} {vdd})

@@ -194,6 +194,13 @@ input pair gains about a quarter in gm, for 4.8 uW more. int_settle on the schem
 (``signoff sim signoff/birca.toml int_settle``) then read 339.8 ns for the cyclic step at
 ss_cold, and 330.1 ns against 335.6 ns for the worst counting case there.
 
+**int_loop stopped at ss_hot.** In the whole CI run on commit daac13e (the ota with its 20 uA
+tail) the clocked settling transient of int_loop stopped at ss_hot with 'timestep too small' at
+5.267 us, 12 ns after a clock edge, naming vrefp; the other three corners finished. That deck
+had no breakpoint grid, which int_settle and the channel decks carry for this kind of stop, so
+it now has the same grid (a corner every 1 ns for 15 ns after each clock edge, into its own
+resistor).
+
 **The sensor sets the counting settling.** The flip step's last 0.1% decays with a time
 constant of 42 ns to 47 ns, which the ota does not have. Each phase a floating input capacitor
 arrives at an input from the other one, so the sensor gives 0.3 pF times the 0.5 V difference,
