@@ -49,27 +49,27 @@ items, because it counts a row as extracted only when every cell of its bench is
 rows themselves stand in `signoff/pending` with a 'tool:' reason.
 
 The figures below are from the runs named in the last column, on the present design (the ota
-with its 20 uA tail): `signoff run signoff/integrator_core.toml` on commit 59b4546 (SIGNOFF
-OPEN), `signoff sim signoff/birca.toml channel_dc --corner C` at ss_cold and ff_cold, and the
-int_settle runs of the whole `.ci/run` on commit daac13e, which had not finished when this was
-written (it ran beside `make yield`). The figures of the other birca.toml rows are from
-the last whole `.ci/run` (commit 77d82e0), before the ota's tail grew from 16 uA to 20 uA; that
-run ended in SIGNOFF FAIL on three items that were mended afterwards (`doc/design_notes.rst`).
+with its 20 uA tail). "CI" is the whole `.ci/run` on a fresh clone of commit daac13e, which ran
+beside `make yield`: its integrator_core.toml ended in SIGNOFF OPEN, and the figures of its
+birca.toml runs are read from their logs, because that run had not ended when this was written.
+In it, int_loop's settling run stopped at ss_hot; the deck now has the breakpoint grid of the
+other clocked benches, and `signoff sim signoff/birca.toml int_loop --corner C` on commit
+5b97e54 read the figures below at all four corners.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | last CI, channel_dc |
-| transfer_error | 0 LSB at ss_cold and ff_cold; 0.667 LSB at ss_hot in the last CI | at most 4 LSB | ss_hot | schematic | channel_dc |
-| power | 81.0 uW at ff_cold, 41.1 uW at ss_cold; 59.9 uW at tt in the last CI, with 4.8 uW less in the ota | at most 120 uW | tt | schematic | channel_dc |
-| ota_gain | 75.89 dB | at least 66 dB | ss_hot | extracted ota | integrator_core.toml, ota_ac |
-| settling, core_settling | 339.3 ns, the level step to -1 (302.7 ns to 339.3 ns over the corners) | at most 350 ns | ss_hot | extracted core | integrator_core.toml, int_settle |
-| settling | 330.1 ns (295.4 ns to 330.1 ns over the four corners) | at most 350 ns | ss_cold | schematic | int_settle of the CI run on daac13e |
-| cyclic_settling (project row) | 339.8 ns on the schematic (152.2 ns to 339.8 ns); 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | int_settle of the CI run on daac13e, integrator_core.toml |
-| phase_margin | 83.95 deg | at least 60 deg | ff_cold | extracted core | integrator_core.toml, int_loop |
-| cm_phase_margin | 86.67 deg | at least 60 deg | ff_cold | extracted core | integrator_core.toml, int_loop |
-| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | last CI, bias_startup |
-| comparator_threshold | 12.98 mV, worst of 30 samples (1.49 mV without mismatch) | at most 45 mV | ss_cold | schematic | comp_threshold, before the ota's change |
-| sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | last CI, cs_mismatch |
+| transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | CI, channel_dc |
+| transfer_error | 0.833 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
+| power | 64.8 uW (41.1 uW to 81.0 uW over the corners) | at most 120 uW | tt | schematic | CI, channel_dc |
+| ota_gain | 75.93 dB on the schematic, 75.89 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
+| settling, core_settling | 339.3 ns, the level step to -1 (302.7 ns to 339.3 ns over the corners) | at most 350 ns | ss_hot | extracted core | CI, integrator_core.toml |
+| settling | 330.1 ns (295.4 ns to 330.1 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
+| cyclic_settling (project row) | 339.8 ns on the schematic (152.2 ns to 339.8 ns); 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
+| phase_margin | 83.12 deg on the schematic, 83.95 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | int_loop on 5b97e54; CI, integrator_core.toml |
+| cm_phase_margin | 87.49 deg on the schematic, 86.67 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | int_loop on 5b97e54; CI, integrator_core.toml |
+| bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | CI, bias_startup |
+| comparator_threshold | 14.20 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | CI, comp_threshold |
+| sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | CI, cs_mismatch |
 | sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
 | sequencer_bench, sequencer_reset, flow rows | not built | | | | |
 
@@ -78,8 +78,8 @@ The drawn core passes the kit's KLayout DRC deck and LVS, with 98,011 um2 for th
 its planted fault (`tests/faults/core_c2_virtual_ground.patch`). Its picture is
 `doc/integrator_core_layout.png` (`make layout-png`). The extracted core's cyclic step gains
 2.011 to 2.016 against 1.9996 on the schematic (`signoff/pending`). A channel_dc run takes
-about 1,750 s of ngspice CPU for its eight conversions, against 60 s a conversion in the
-budget. The crossed corners, the clock generator's order at every corner, the OTA under
+1,650 s to 1,710 s of ngspice CPU for its eight conversions in CI, against 60 s a conversion
+in the budget. The crossed corners, the clock generator's order at every corner, the OTA under
 mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
 
 ## Setting up
