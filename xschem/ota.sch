@@ -225,25 +225,6 @@ C {lab_pin.sym} 4000 -30 0 0 {name=l103 lab=top_nb}
 C {lab_pin.sym} 4000 30 0 0 {name=l104 lab=bottom_nb}
 T {C1 40 fF; each output sees C1 + C2 in both phases} 3380 60 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 4300 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 0 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4300 -30 0 0 {name=l105 lab=OUTP}
-C {lab_pin.sym} 4300 30 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4450 0 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4450 -30 0 0 {name=l107 lab=OUTN}
-C {lab_pin.sym} 4450 30 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4600 0 0 0 {name=CWFP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4600 -30 0 0 {name=l109 lab=fold_p}
-C {lab_pin.sym} 4600 30 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4750 0 0 0 {name=CWFN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4750 -30 0 0 {name=l111 lab=fold_n}
-C {lab_pin.sym} 4750 30 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4900 0 0 0 {name=CWCM model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4900 -30 0 0 {name=l113 lab=cmfb}
-C {lab_pin.sym} 4900 30 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5050 0 0 0 {name=CWTAIL model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5050 -30 0 0 {name=l115 lab=tail}
-C {lab_pin.sym} 5050 30 0 0 {name=l116 lab=VSS}
 
 T {CMFB switches, transmission gates. Set A joins the outputs and cmfb in P1 and is recharged to VCM and IB in P2, set B the other way round} 3000 250 0 0 0.3 0.3 {}
 T {NMOS 0.3u/0.15u and PMOS 0.6u/0.15u: small for low charge injection on cmfb, still under 1 ns with 40 fF} 3000 290 0 0 0.2 0.2 {}
