@@ -194,6 +194,23 @@ input pair gains about a quarter in gm, for 4.8 uW more. int_settle on the schem
 (``signoff sim signoff/birca.toml int_settle``) then read 339.8 ns for the cyclic step at
 ss_cold, and 330.1 ns against 335.6 ns for the worst counting case there.
 
+**A slow doublet from the booster compensation.** On the extracted core the cyclic step with
+d = 0 still took 380.8 ns at ss_cold after the larger tail (second layout). In copies of that
+case at ss_cold (commit 1704050, the cyclic case alone, the band of the sign-off run), the error
+left the step with an overshoot of about 20 mV at 160 ns and then fell with a time constant of
+about 38 ns. Holding VCMI with an ideal buffer gave 392.5 ns, the VCM gates or the level gates
+of C1 and C3 three times as wide 376.3 ns and 375.4 ns (369.7 ns both), a tail of 24 uA with
+sinks of 16 uA 380.0 ns and 26 uA with 18 uA 551.4 ns. 0.5 uA more into IB, which raises every
+current of the ota by about a quarter, gave 331.0 ns, and twice the current in the booster
+loads 435.4 ns. Halving the replica booster's capacitor CBR left 381.3 ns, while halving CBN
+and CBP, the capacitors on the gates of the regulated cascodes, gave 282.0 ns. The booster
+loops thus leave a slow pole-zero doublet in the step at beta = 0.3. With less capacitance the
+booster loop rings, as the first ota had shown, and the counting steps at ss_cold slow down:
+the level step to -1 there read 253.5 ns with 100 fF, 323.6 ns with 84 fF (7.5 um), 339.2 ns
+with 73 fF (6.9 um) and 347.7 ns with 51 fF (5.8 um), and the cyclic step 380.8 ns, 357.9 ns,
+336.6 ns and 278.3 ns. CBN and CBP are now 6.9 um squares (73 fF), where both cases lie near
+338 ns at ss_cold.
+
 **int_loop stopped at ss_hot.** In the whole CI run on commit daac13e (the ota with its 20 uA
 tail) the clocked settling transient of int_loop stopped at ss_hot with 'timestep too small' at
 5.267 us, 12 ns after a clock edge, naming vrefp; the other three corners finished. That deck
@@ -346,10 +363,8 @@ from the netlist. The kit's generators draw the devices in rows, every terminal 
 to a Metal3 track of its net in the channel above its row, the capacitor plates drop to tracks
 in the band below, and Metal4 trunks on the left join the tracks of a net. The ota is a cell of
 its own, placed as a row. The 16 units sit in a 4 x 4 common-centroid array inside a ring of 20
-dummy units tied to VSS. The layout is matched against the netlist without the schematics'
-estimated wire loads (``build/netlist/drawn``), which the schematic simulations of the channel
-keep. Removing them from the schematics themselves stopped channel_dc at ff_cold at 0.56 us, in
-the supply ramp, where the run with them had finished.
+dummy units tied to VSS. The layout is matched against the schematics' own netlists, which
+carry no estimated wire loads since the channel is simulated on the extraction (below).
 
 **Stale cells in the layout folder.** Magic's ``load`` reads a cell of the same name from its
 working folder. A rebuild in a folder that still held integrator_core.mag drew the new layout
@@ -413,3 +428,18 @@ and C1PO (2.4 fF) alone would add 0.4% to C1, and C1NX couples 9.3 fF to XP and 
 against 3.3 fF and 0.2 fF for C1PX, because the first top-plate track of a channel lies next to
 the virtual-ground track, whose side swaps from channel to channel. None of these was removed
 one at a time on this layout.
+
+**The channel on the extracted core.** ``signoff/birca.toml`` names the layouts of the ota and
+the integrator core, so every bench of the channel simulates their extraction (capacitance
+only), with the bias cell, the clock generator and the comparators from their schematics. The
+estimated wire loads of ota.sch and integrator_core.sch went, because the extraction brings
+the wiring; an earlier try without them, before the supply-ramp mend of the channel decks
+(section Channel simulation), had stopped channel_dc at ff_cold at 0.56 us. birca.toml is of the kind
+models, whose spec check judges a row on the extracted netlists with the undrawn cells noted,
+while the analog kind of integrator_core.toml files a row as ROW/schematic as long as any cell
+of its bench is undrawn. ota_ac and int_loop therefore left integrator_core.toml, which keeps
+its locked row core_settling, DRC, LVS and the layout fault. channel_dc at tt on the
+extraction (``signoff sim signoff/birca.toml channel_dc --corner tt``, commit 1704050) read
+codes -1839, -1225, -610, 5, 620, 1235 and 1850 against -1845 to 1845 in steps of 615 on the
+schematic: an offset of 5 LSB and 0.833 LSB of transfer error after the endpoint fit. It drew
+67.2 uW against 64.8 uW and took 2,282.5 s of ngspice against 1,650 s to 1,710 s.

@@ -2,7 +2,10 @@ Recorded runs
 =============
 
 Runs too long for CI are make targets, and what they gave is kept here, failures too. Every
-figure is from schematic simulation.
+figure below is from schematic simulation, with the estimated wire loads that the ota and
+integrator core had then: they were all run before ``signoff/birca.toml`` named the layouts of
+those two cells (commit 1704050), after which the make targets simulate their extraction. None
+of these runs has been repeated on the extraction.
 
 Comparator without mismatch
 ---------------------------

@@ -191,17 +191,18 @@ C {lab_pin.sym} 2520 800 0 1 {name=l92 lab=VDD}
 T {half unit, 1 uA} 2140 845 0 0 0.2 0.2 {}
 
 T {booster compensation} 2800 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CBN model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CBN model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 0 {name=l245 lab=boost_n}
 C {lab_pin.sym} 2800 630 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2900 600 0 0 {name=CBP model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 600 0 0 {name=CBP model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 570 0 0 {name=l247 lab=boost_p}
 C {lab_pin.sym} 2900 630 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CBR model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l249 lab=boost_rep}
 C {lab_pin.sym} 700 330 0 0 {name=l250 lab=VSS}
-T {100 fF keeps the booster loop crossover below the fold-node pole.
-Without it the booster loop rings at ss and 0 C.} 2780 650 0 0 0.2 0.2 {}
+T {CBN, CBP 73 fF: less rings the booster loop and slows the counting steps at ss and 0 C,
+more leaves a slow doublet in the cyclic step there (50 fF: 348 ns and 278 ns, 100 fF: 253 ns
+and 381 ns, 73 fF: 339 ns and 337 ns). CBR 100 fF: the replica's loop is static} 2780 650 0 0 0.2 0.2 {}
 
 T {CMFB capacitors: C2 always across, C1 in two sets that swap every phase} 3000 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C2P model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
