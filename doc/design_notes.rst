@@ -415,7 +415,8 @@ from 31.8 fF to 18.4 fF and C1PO to C1NO from 28.1 fF to 16.7 fF. int_settle on 
 extraction (``signoff sim signoff/integrator_core.toml int_settle --corner C``) then read
 324.7 ns at tt, 339.3 ns at ss_hot, 302.7 ns at ss_cold and 309.5 ns at ff_cold for the worst
 counting case, so core_settling is met. The cyclic step with d = 0 read 233.9 ns, 264.0 ns,
-380.8 ns and 196.4 ns: at ss_cold it misses 350 ns, against 339.8 ns on the schematic.
+380.8 ns and 196.4 ns: at ss_cold it missed 350 ns, against 339.8 ns on the schematic, until
+the booster capacitors went from 100 fF to 73 fF (section Integrator).
 
 **Cyclic gain of the extracted core (open).** The cyclic step with d = 0 gained 2.0141 at tt
 and 2.0114 at ss_hot on the first layout, against 1.9996 on the schematic, three times the 0.2%
@@ -432,14 +433,18 @@ one at a time on this layout.
 **The channel on the extracted core.** ``signoff/birca.toml`` names the layouts of the ota and
 the integrator core, so every bench of the channel simulates their extraction (capacitance
 only), with the bias cell, the clock generator and the comparators from their schematics. The
-estimated wire loads of ota.sch and integrator_core.sch went, because the extraction brings
-the wiring; an earlier try without them, before the supply-ramp mend of the channel decks
-(section Channel simulation), had stopped channel_dc at ff_cold at 0.56 us. birca.toml is of the kind
+estimated wire loads of ota.sch and integrator_core.sch went, because the extraction brings the
+wiring; an earlier try without them, before the supply-ramp mend of the channel decks (section
+Channel simulation), had stopped channel_dc at ff_cold at 0.56 us. birca.toml is of the kind
 models, whose spec check judges a row on the extracted netlists with the undrawn cells noted,
 while the analog kind of integrator_core.toml files a row as ROW/schematic as long as any cell
 of its bench is undrawn. ota_ac and int_loop therefore left integrator_core.toml, which keeps
-its locked row core_settling, DRC, LVS and the layout fault. channel_dc at tt on the
-extraction (``signoff sim signoff/birca.toml channel_dc --corner tt``, commit 1704050) read
+its locked row core_settling, DRC, LVS and the layout fault. channel_dc at tt on the extraction
+(``signoff sim signoff/birca.toml channel_dc --corner tt`` on the change of commit 1704050) read
 codes -1839, -1225, -610, 5, 620, 1235 and 1850 against -1845 to 1845 in steps of 615 on the
 schematic: an offset of 5 LSB and 0.833 LSB of transfer error after the endpoint fit. It drew
-67.2 uW against 64.8 uW and took 2,282.5 s of ngspice against 1,650 s to 1,710 s.
+67.2 uW against 64.8 uW and took 2,282.5 s of ngspice against 1,650 s to 1,710 s. With the
+booster capacitors of 73 fF (section Integrator, commit aaa9825) it read codes -1841 to 1848 at
+ss_cold (0.667 LSB, 42.9 uW, 2,269.6 s) and -1838 to 1853 at ff_cold (0.833 LSB, 84.0 uW,
+2,092.6 s): the extraction gives the channel an offset of 3 LSB to 7 LSB, which the endpoint fit
+of the transfer error removes.
