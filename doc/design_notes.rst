@@ -355,6 +355,14 @@ fails on any non-zero exit.
 machine sets to another kit. The symbol path of the project was then never appended and the OTA
 came out as a missing subcircuit. ``scripts/netlist.tcl`` sets ``PDK=ihp-sg13g2``.
 
+**A stop at ss_hot on the extracted core.** In the whole CI run on commit 68addac, the first
+with the extracted ota and core in every channel run, channel_dc finished at tt, ss_cold and
+ff_cold (0.833 LSB at most) but stopped at ss_hot with 'timestep too small' at 158.08 us, 14.6 ns
+after a clock edge and so inside the breakpoint grid's last nanosecond, in the seventh
+conversion; ngspice recorded no cause. The six codes before the stop were -1841, -1226, -612, 3,
+618 and 1233. The row transfer_error stands in ``signoff/pending``.
+
+
 Layout
 ------
 
