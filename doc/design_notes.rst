@@ -196,7 +196,8 @@ ss_cold, and 330.1 ns against 335.6 ns for the worst counting case there.
 
 **A slow doublet from the booster compensation.** On the extracted core the cyclic step with
 d = 0 still took 380.8 ns at ss_cold after the larger tail (second layout). In copies of that
-case at ss_cold (commit 1704050, the cyclic case alone, the band of the sign-off run), the error
+case at ss_cold (the extraction of commit 1704050, the cyclic case alone, the band of the
+sign-off run), the error
 left the step with an overshoot of about 20 mV at 160 ns and then fell with a time constant of
 about 38 ns. Holding VCMI with an ideal buffer gave 392.5 ns, the VCM gates or the level gates
 of C1 and C3 three times as wide 376.3 ns and 375.4 ns (369.7 ns both), a tail of 24 uA with
@@ -208,8 +209,11 @@ loops thus leave a slow pole-zero doublet in the step at beta = 0.3. With less c
 booster loop rings, as the first ota had shown, and the counting steps at ss_cold slow down:
 the level step to -1 there read 253.5 ns with 100 fF, 323.6 ns with 84 fF (7.5 um), 339.2 ns
 with 73 fF (6.9 um) and 347.7 ns with 51 fF (5.8 um), and the cyclic step 380.8 ns, 357.9 ns,
-336.6 ns and 278.3 ns. CBN and CBP are now 6.9 um squares (73 fF), where both cases lie near
-338 ns at ss_cold.
+336.6 ns and 278.3 ns. With CBN and CBP as 6.9 um squares (73 fF, commit aaa9825) both cases
+lay near 338 ns at ss_cold, and int_settle on the extraction read 341.8 ns for the counting
+cases (ss_hot) and 337.7 ns for the cyclic step (ss_cold). That change was taken back together
+with the channel's move to the extraction (section Layout), so the ota keeps 100 fF and the
+cyclic step on the extraction stays open.
 
 **int_loop stopped at ss_hot.** In the whole CI run on commit daac13e (the ota with its 20 uA
 tail) the clocked settling transient of int_loop stopped at ss_hot with 'timestep too small' at
@@ -355,13 +359,14 @@ fails on any non-zero exit.
 machine sets to another kit. The symbol path of the project was then never appended and the OTA
 came out as a missing subcircuit. ``scripts/netlist.tcl`` sets ``PDK=ihp-sg13g2``.
 
-**A stop at ss_hot on the extracted core.** In the whole CI run on commit 68addac, the first
-with the extracted ota and core in every channel run, channel_dc finished at tt, ss_cold and
-ff_cold (0.833 LSB at most) but stopped at ss_hot with 'timestep too small' at 158.08 us, 14.6 ns
-after a clock edge and so inside the breakpoint grid's last nanosecond, in the seventh
-conversion; ngspice recorded no cause. The six codes before the stop were -1841, -1226, -612, 3,
-618 and 1233. The row transfer_error stands in ``signoff/pending``.
-
+**A stop at ss_hot on the extracted core.** In the whole CI runs on commits 68addac and
+1ef853e, the first with the extracted ota and core (booster capacitors of 73 fF) in every
+channel run, channel_dc finished at tt, ss_cold and ff_cold (0.833 LSB at most) but stopped at
+ss_hot with 'timestep too small' at 158.08 us, 14.6 ns after a clock edge and so inside the
+breakpoint grid's last nanosecond, in the seventh conversion; ngspice recorded no cause. The six
+codes before the stop were -1841, -1226, -612, 3, 618 and 1233. In a copy of that run with the
+booster capacitors at 100 fF it finished (codes -1841 to 1848, 2,345.5 s). The move to the
+extraction was taken back (section Layout).
 
 Layout
 ------
@@ -371,8 +376,10 @@ from the netlist. The kit's generators draw the devices in rows, every terminal 
 to a Metal3 track of its net in the channel above its row, the capacitor plates drop to tracks
 in the band below, and Metal4 trunks on the left join the tracks of a net. The ota is a cell of
 its own, placed as a row. The 16 units sit in a 4 x 4 common-centroid array inside a ring of 20
-dummy units tied to VSS. The layout is matched against the schematics' own netlists, which
-carry no estimated wire loads since the channel is simulated on the extraction (below).
+dummy units tied to VSS. The layout is matched against the netlist without the schematics'
+estimated wire loads (``build/netlist/drawn``), which the schematic simulations of the channel
+keep. Removing them from the schematics themselves stopped channel_dc at ff_cold at 0.56 us, in
+the supply ramp, where the run with them had finished.
 
 **Stale cells in the layout folder.** Magic's ``load`` reads a cell of the same name from its
 working folder. A rebuild in a folder that still held integrator_core.mag drew the new layout
@@ -423,8 +430,8 @@ from 31.8 fF to 18.4 fF and C1PO to C1NO from 28.1 fF to 16.7 fF. int_settle on 
 extraction (``signoff sim signoff/integrator_core.toml int_settle --corner C``) then read
 324.7 ns at tt, 339.3 ns at ss_hot, 302.7 ns at ss_cold and 309.5 ns at ff_cold for the worst
 counting case, so core_settling is met. The cyclic step with d = 0 read 233.9 ns, 264.0 ns,
-380.8 ns and 196.4 ns: at ss_cold it missed 350 ns, against 339.8 ns on the schematic, until
-the booster capacitors went from 100 fF to 73 fF (section Integrator).
+380.8 ns and 196.4 ns: at ss_cold it misses 350 ns, against 339.8 ns on the schematic. Booster
+capacitors of 73 fF met it (section Integrator), but that change was taken back.
 
 **Cyclic gain of the extracted core (open).** The cyclic step with d = 0 gained 2.0141 at tt
 and 2.0114 at ss_hot on the first layout, against 1.9996 on the schematic, three times the 0.2%
@@ -438,21 +445,31 @@ against 3.3 fF and 0.2 fF for C1PX, because the first top-plate track of a chann
 the virtual-ground track, whose side swaps from channel to channel. None of these was removed
 one at a time on this layout.
 
-**The channel on the extracted core.** ``signoff/birca.toml`` names the layouts of the ota and
-the integrator core, so every bench of the channel simulates their extraction (capacitance
-only), with the bias cell, the clock generator and the comparators from their schematics. The
-estimated wire loads of ota.sch and integrator_core.sch went, because the extraction brings the
-wiring; an earlier try without them, before the supply-ramp mend of the channel decks (section
-Channel simulation), had stopped channel_dc at ff_cold at 0.56 us. birca.toml is of the kind
-models, whose spec check judges a row on the extracted netlists with the undrawn cells noted,
-while the analog kind of integrator_core.toml files a row as ROW/schematic as long as any cell
-of its bench is undrawn. ota_ac and int_loop therefore left integrator_core.toml, which keeps
-its locked row core_settling, DRC, LVS and the layout fault. channel_dc at tt on the extraction
-(``signoff sim signoff/birca.toml channel_dc --corner tt`` on the change of commit 1704050) read
-codes -1839, -1225, -610, 5, 620, 1235 and 1850 against -1845 to 1845 in steps of 615 on the
-schematic: an offset of 5 LSB and 0.833 LSB of transfer error after the endpoint fit. It drew
-67.2 uW against 64.8 uW and took 2,282.5 s of ngspice against 1,650 s to 1,710 s. With the
-booster capacitors of 73 fF (section Integrator, commit aaa9825) it read codes -1841 to 1848 at
-ss_cold (0.667 LSB, 42.9 uW, 2,269.6 s) and -1838 to 1853 at ff_cold (0.833 LSB, 84.0 uW,
-2,092.6 s): the extraction gives the channel an offset of 3 LSB to 7 LSB, which the endpoint fit
-of the transfer error removes.
+**The channel on the extracted core (tried, taken back).** Commits 1704050 to 23f66e8 named the
+layouts of the ota and the integrator core in ``signoff/birca.toml``, so that every bench of the
+channel simulated their extraction (capacitance only) with the bias cell, the clock generator and
+the comparators from their schematics, and removed the estimated wire loads from ota.sch and
+integrator_core.sch. birca.toml is of the kind models, whose spec check judges a row on the
+extracted netlists and notes the undrawn cells, unlike the analog kind of integrator_core.toml,
+which files a row as ROW/schematic while any cell of its bench is undrawn. With the booster
+capacitors of 73 fF, channel_dc on the extraction read codes -1839 to 1850 at tt (0.833 LSB,
+67.2 uW), -1841 to 1848 at ss_cold (0.667 LSB, 42.9 uW) and -1838 to 1853 at ff_cold (0.833 LSB,
+84.0 uW), with an offset of 3 LSB to 7 LSB that the endpoint fit removes and 2,090 s to 2,280 s
+of ngspice a run; ``make convert VIN=0.2`` gave code 825 in 314.5 s. ota_ac read 75.88 dB at
+worst, int_loop 84.70 deg and 86.69 deg (ff_cold), and int_settle 341.8 ns for the counting
+cases and 337.7 ns for the cyclic step. The whole CI run on commit 1ef853e then showed four
+problems, and the tree went back to the configuration of commit b97277a, the last whose whole CI
+run passed:
+
+- channel_dc at ss_hot stopped at 158.08 us (section Channel simulation);
+- comp_threshold sample 27 stopped in the supply ramp at 0.384 us, naming vrefp, and with no
+  strobe to read it printed 125 mV, the error of a threshold of 0 V: comparator_threshold fails,
+  and the planted comparator fault, which must turn that passing row into a failing one, cannot
+  be caught. The deck should also stop with an error when its run stops rather than print a
+  figure;
+- the finished comp_threshold samples read up to 38.7 mV (samples 5 to 8 read 35.0 mV to
+  38.7 mV) against 14.2 mV with the ota and core from their schematics, within 45 mV but with
+  little margin;
+- cs_mismatch stopped at once: ``mismatch::pairs`` names the capacitors XCIA and XCRA, which the
+  flat extraction calls by number, so the bench must find them by their nodes, as
+  ``loop::break_flat`` does for the ota's gates.

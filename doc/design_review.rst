@@ -212,9 +212,9 @@ corners and the channel simulated at the typical corner.
      - int_settle prints ``settle_high_ns`` and ``settle_low_ns`` (level from 0 to +1 and
        -1) beside the input flip, and its ``settle_ns`` for the row settling is the worst of
        the three. ``settle_cyclic_ns`` (a cyclic step with d = 0) is held to the same limit by
-       the project's row cyclic_settling in birca.toml, on the extracted core. With the
-       booster capacitors at 73 fF it reads 337.7 ns at ss_cold and the counting cases 341.8 ns
-       at ss_hot (``signoff sim signoff/birca.toml int_settle``, all four corners).
+       the project's row cyclic_settling, in birca.toml on the schematic and in
+       integrator_core.toml on the extracted core. With the ota's tail at 20 uA the schematic
+       reads 339.8 ns at ss_cold; the extracted core misses there (``signoff/pending``).
    * - R13
      - The order margin at the phase boundary was 0.27 ns at ff_cold.
      - serious

@@ -2,10 +2,9 @@ Recorded runs
 =============
 
 Runs too long for CI are make targets, and what they gave is kept here, failures too. Every
-figure below is from schematic simulation, with the estimated wire loads that the ota and
-integrator core had then: they were all run before ``signoff/birca.toml`` named the layouts of
-those two cells (commit 1704050), after which the make targets simulate their extraction. Of
-these runs only ``make convert`` has been repeated on the extraction (section One conversion).
+figure is from schematic simulation, but for one run of ``make convert`` on the extracted ota
+and core (section One conversion), on commits that named their layouts in
+``signoff/birca.toml`` and were taken back (``doc/design_notes.rst``, Layout).
 
 Comparator without mismatch
 ---------------------------
@@ -55,16 +54,16 @@ One conversion and its CPU time
 corner, and prints the code with the ngspice time of the run. The budget of design-review
 finding R6 is 60 s of ngspice for one conversion.
 
-The first run converted 0.2 V to code 820 (ideal 819.2). It took 13 minutes of wall time for
-62 phases (the supply ramp, 12 reset phases and 50 phases of conversion) on a machine that ran
+The first run converted 0.2 V to code 820 (ideal 819.2). It took 13 minutes of wall time for 62
+phases (the supply ramp, 12 reset phases and 50 phases of conversion) on a machine that ran
 eight other simulations, about 12 s a phase or 10 minutes a conversion, far over the 60 s
 budget. With the lean clock generator, the breakpoint grid, the ramp at reltol 1e-4 and the ota
 with its 20 uA tail (the tree of commit c96ed47), ``make convert VIN=0.2`` again gave code 820,
-in 261.5 s of ngspice CPU and 270 s of wall time. On the extracted ota and core, with the booster
-capacitors of 73 fF (commit aaa9825), it gave code 825 in 314.5 s of ngspice CPU and 321 s of
-wall time: the extraction adds an offset of about 5 LSB, as channel_dc shows at 0 V. The
-channel decks use reltol 5e-4 after the ramp and a 50 ns step cap. The profile and what was
-tried are in ``doc/design_notes.rst``, and the miss stands in ``signoff/pending``.
+in 261.5 s of ngspice CPU and 270 s of wall time. On the extracted ota and core, with booster
+capacitors of 73 fF (commit aaa9825, since taken back), it gave code 825 in 314.5 s of ngspice
+CPU and 321 s of wall time: the extraction adds an offset of about 5 LSB, as channel_dc shows at
+0 V. The channel decks use reltol 5e-4 after the ramp and a 50 ns step cap. The profile and what
+was tried are in ``doc/design_notes.rst``, and the miss stands in ``signoff/pending``.
 
 OTA gain under mismatch
 -----------------------

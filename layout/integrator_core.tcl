@@ -142,6 +142,7 @@ proc read_cell {file cell} {
                     w [microns [dict get $params w]] l [microns [dict get $params l]] \
                     copies [dict get $params m]]
             }
+            cparasitic {}
             default {
                 if {[cellname list exists $model] eq "0"} { error "no layout for $model ($name)" }
                 dict set devices $name [list kind macro nodes $nodes model $model copies 1]

@@ -75,3 +75,19 @@ test mismatch_only_inside_cell {
     catch {mismatch::pairs [case_text netlist_core.spice] ota {{XCIA XCIB}} 0.01}
 } 1
 
+source [file join [file dirname [file normalize [info script]]] .. lib netlist.tcl]
+
+test drawn_drops_wire_loads {
+    set text "XM1 OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u\nXCW1 OUT VSS cparasitic C=10f\nXC1 OUT VSS cap_cmim w=14e-6 l=14e-6 m=1\nxcw2 IN VSS CPARASITIC C=5f"
+    split [netlist::without_wire_loads $text] \n
+} {{XM1 OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u} {XC1 OUT VSS cap_cmim w=14e-6 l=14e-6 m=1}}
+
+test drawn_keeps_the_rest_of_the_core {
+    set core [case_text netlist_core.spice]
+    set text [netlist::without_wire_loads "XCW9 XP VSS cparasitic C=20f\n$core"]
+    expr {$text eq $core}
+} 1
+
+test drawn_needs_wire_loads {
+    catch {netlist::without_wire_loads "XM1 OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u\n"}
+} 1

@@ -191,18 +191,17 @@ C {lab_pin.sym} 2520 800 0 1 {name=l92 lab=VDD}
 T {half unit, 1 uA} 2140 845 0 0 0.2 0.2 {}
 
 T {booster compensation} 2800 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CBN model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CBN model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 0 {name=l245 lab=boost_n}
 C {lab_pin.sym} 2800 630 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2900 600 0 0 {name=CBP model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 600 0 0 {name=CBP model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 570 0 0 {name=l247 lab=boost_p}
 C {lab_pin.sym} 2900 630 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CBR model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l249 lab=boost_rep}
 C {lab_pin.sym} 700 330 0 0 {name=l250 lab=VSS}
-T {CBN, CBP 73 fF: less rings the booster loop and slows the counting steps at ss and 0 C,
-more leaves a slow doublet in the cyclic step there (50 fF: 348 ns and 278 ns, 100 fF: 253 ns
-and 381 ns, 73 fF: 339 ns and 337 ns). CBR 100 fF: the replica's loop is static} 2780 650 0 0 0.2 0.2 {}
+T {100 fF keeps the booster loop crossover below the fold-node pole.
+Without it the booster loop rings at ss and 0 C.} 2780 650 0 0 0.2 0.2 {}
 
 T {CMFB capacitors: C2 always across, C1 in two sets that swap every phase} 3000 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C2P model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
@@ -226,6 +225,25 @@ C {lab_pin.sym} 4000 -30 0 0 {name=l103 lab=top_nb}
 C {lab_pin.sym} 4000 30 0 0 {name=l104 lab=bottom_nb}
 T {C1 40 fF; each output sees C1 + C2 in both phases} 3380 60 0 0 0.2 0.2 {}
 
+T {estimated wire loads} 4300 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 4300 0 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4300 -30 0 0 {name=l105 lab=OUTP}
+C {lab_pin.sym} 4300 30 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4450 0 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4450 -30 0 0 {name=l107 lab=OUTN}
+C {lab_pin.sym} 4450 30 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4600 0 0 0 {name=CWFP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4600 -30 0 0 {name=l109 lab=fold_p}
+C {lab_pin.sym} 4600 30 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4750 0 0 0 {name=CWFN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4750 -30 0 0 {name=l111 lab=fold_n}
+C {lab_pin.sym} 4750 30 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4900 0 0 0 {name=CWCM model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4900 -30 0 0 {name=l113 lab=cmfb}
+C {lab_pin.sym} 4900 30 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5050 0 0 0 {name=CWTAIL model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 5050 -30 0 0 {name=l115 lab=tail}
+C {lab_pin.sym} 5050 30 0 0 {name=l116 lab=VSS}
 
 T {CMFB switches, transmission gates. Set A joins the outputs and cmfb in P1 and is recharged to VCM and IB in P2, set B the other way round} 3000 250 0 0 0.3 0.3 {}
 T {NMOS 0.3u/0.15u and PMOS 0.6u/0.15u: small for low charge injection on cmfb, still under 1 ns with 40 fF} 3000 290 0 0 0.2 0.2 {}

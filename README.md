@@ -41,45 +41,46 @@ capacitors of a pair drops out of the differential transfer.
 ## Results
 
 Limits are the specification's, and rows that are not met stand in `signoff/pending` with their
-reasons. Nothing is from the model yet. `signoff/birca.toml` names the layouts of the ota and the
-integrator core, so every channel and block bench simulates their extraction (capacitance only)
-with the bias cell, clock generator and comparators from their schematics; signoff judges those
-rows on the extraction and notes the undrawn cells. `signoff/integrator_core.toml` holds the
-locked row core_settling, DRC, LVS and the layout fault; being of the analog kind, it files the
-row as core_settling/schematic while any cell of its bench is undrawn, and the row itself stands
-in `signoff/pending` with a 'tool:' reason, although that item simulates the same extraction.
+reasons. Nothing is from the model yet. The rows of `signoff/birca.toml` simulate the schematics
+with their estimated wire loads. The drawn ota and integrator core are judged in
+`signoff/integrator_core.toml` on their extracted layout (capacitance only), with the bias cell,
+clock generator and comparators from their schematics; signoff files those rows as ROW/schematic
+items, because it counts a row as extracted only when every cell of its bench is drawn, and the
+rows themselves stand in `signoff/pending` with a 'tool:' reason.
 
-"CI" is the whole `.ci/run` on a fresh clone of commit 1ef853e (the ota with its booster
-capacitors of 73 fF). Its figures below were read from its logs while its last runs (the
-comparator rows and the planted faults) were still going; integrator_core.toml had ended in
-SIGNOFF OPEN.
+The figures below are from the runs named in the last column, on the present design (the ota
+with its 20 uA tail). "CI" is the whole `.ci/run` on a fresh clone of commit daac13e, which ran
+beside `make yield`: its integrator_core.toml ended in SIGNOFF OPEN, and the figures of its
+birca.toml runs are read from their logs, because that run had not ended when this was written.
+In it, int_loop's settling run stopped at ss_hot; the deck now has the breakpoint grid of the
+other clocked benches, and `signoff sim signoff/birca.toml int_loop --corner C` on commit
+5b97e54 read the figures below at all four corners.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| transfer_typical | 0.833 LSB, codes -1839 -1225 -610 5 620 1235 1850 | at most 4 LSB | tt | extracted core | CI, channel_dc |
-| transfer_error | 0.833 LSB at tt and ff_cold, 0.667 LSB at ss_cold; the run at ss_hot stopped in its seventh conversion (open) | at most 4 LSB | ss_hot | extracted core | CI, channel_dc |
-| power | 67.2 uW (42.9 uW to 84.0 uW over the corners) | at most 120 uW | tt | extracted core | CI, channel_dc |
-| ota_gain | 75.88 dB (75.88 dB to 80.75 dB) | at least 66 dB | ss_hot | extracted ota | CI, ota_ac |
-| settling, core_settling | 341.8 ns, the level step to -1 (308.7 ns to 341.8 ns) | at most 350 ns | ss_hot | extracted core | CI, int_settle in both configurations |
-| cyclic_settling (project row) | 337.7 ns (185.6 ns to 337.7 ns) | at most 350 ns | ss_cold | extracted core | CI, int_settle |
-| phase_margin | 84.70 deg (84.70 deg to 88.79 deg) | at least 60 deg | ff_cold | extracted core | CI, int_loop |
-| cm_phase_margin | 86.69 deg (86.69 deg to 90.40 deg) | at least 60 deg | ff_cold | extracted core | CI, int_loop |
+| transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | CI, channel_dc |
+| transfer_error | 0.833 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
+| power | 64.8 uW (41.1 uW to 81.0 uW over the corners) | at most 120 uW | tt | schematic | CI, channel_dc |
+| ota_gain | 75.93 dB on the schematic, 75.89 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
+| settling, core_settling | 339.3 ns, the level step to -1 (302.7 ns to 339.3 ns over the corners) | at most 350 ns | ss_hot | extracted core | CI, integrator_core.toml |
+| settling | 330.1 ns (295.4 ns to 330.1 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
+| cyclic_settling (project row) | 339.8 ns on the schematic (152.2 ns to 339.8 ns); 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
+| phase_margin | 83.12 deg on the schematic, 83.95 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | int_loop on 5b97e54; CI, integrator_core.toml |
+| cm_phase_margin | 87.49 deg on the schematic, 86.67 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | int_loop on 5b97e54; CI, integrator_core.toml |
 | bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | CI, bias_startup |
-| comparator_threshold | 14.20 mV, worst of 30 samples, in the CI run on commit daac13e with the ota and core from their schematics; not yet read on the extraction | at most 45 mV | ss_cold | schematic | CI on daac13e, comp_threshold |
-| sampling_pair_mismatch (stretch) | 0 LSB in the CI run on commit daac13e; not yet read on the extraction | at most 1 LSB | tt | schematic | CI on daac13e, cs_mismatch |
+| comparator_threshold | 14.20 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | CI, comp_threshold |
+| sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | CI, cs_mismatch |
 | sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
 | sequencer_bench, sequencer_reset, flow rows | not built | | | | |
 
-The drawn core passes the kit's KLayout DRC deck and LVS, with 96,815 um2 for the core and
-16,777 um2 for the ota, and lvs catches its planted fault
-(`tests/faults/core_c2_virtual_ground.patch`). Its picture is `doc/integrator_core_layout.png`
-(`make layout-png`). The extraction gives the channel an offset of 3 LSB to 7 LSB, which the
-endpoint fit removes, and the extracted core's cyclic step gains 2.011 to 2.016 against 1.9996
-on the schematic (`signoff/pending`). A channel_dc run takes 2,090 s to 2,280 s of ngspice CPU
-for its eight conversions in CI, against 60 s a conversion in the budget. The crossed corners,
-the clock generator's order at every corner, the OTA under mismatch and the channel over 40
-mismatch samples are in `doc/runs.rst`; they ran on the schematics with their former wire-load
-estimates.
+The drawn core passes the kit's KLayout DRC deck and LVS, with 98,011 um2 for the core and
+17,120 um2 for the ota and 3.97 pF of extracted wiring capacitance in the core, and lvs catches
+its planted fault (`tests/faults/core_c2_virtual_ground.patch`). Its picture is
+`doc/integrator_core_layout.png` (`make layout-png`). The extracted core's cyclic step gains
+2.011 to 2.016 against 1.9996 on the schematic (`signoff/pending`). A channel_dc run takes
+1,650 s to 1,710 s of ngspice CPU for its eight conversions in CI, against 60 s a conversion
+in the budget. The crossed corners, the clock generator's order at every corner, the OTA under
+mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
 
 ## Setting up
 
