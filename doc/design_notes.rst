@@ -365,8 +365,11 @@ channel run, channel_dc finished at tt, ss_cold and ff_cold (0.833 LSB at most) 
 ss_hot with 'timestep too small' at 158.08 us, 14.6 ns after a clock edge and so inside the
 breakpoint grid's last nanosecond, in the seventh conversion; ngspice recorded no cause. The six
 codes before the stop were -1841, -1226, -612, 3, 618 and 1233. In a copy of that run with the
-booster capacitors at 100 fF it finished (codes -1841 to 1848, 2,345.5 s). The move to the
-extraction was taken back (section Layout).
+booster capacitors at 100 fF it finished (codes -1841 to 1848, 2,345.5 s), and with 73 fF it
+finished with the breakpoint grid carried on to 30 ns after each clock edge (codes -1841 to 1848,
+3,347.7 s) and with the grid's first 15 ns at 0.125 ns (codes -1841 to 1848, 3,595.0 s). These
+three copies ran beside the CI run, outside the project. The move to the extraction was taken
+back (section Layout).
 
 Layout
 ------
