@@ -194,26 +194,25 @@ input pair gains about a quarter in gm, for 4.8 uW more. int_settle on the schem
 (``signoff sim signoff/birca.toml int_settle``) then read 339.8 ns for the cyclic step at
 ss_cold, and 330.1 ns against 335.6 ns for the worst counting case there.
 
-**A slow doublet from the booster compensation.** On the extracted core the cyclic step with
-d = 0 still took 380.8 ns at ss_cold after the larger tail (second layout). In copies of that
-case at ss_cold (the extraction of commit 1704050, the cyclic case alone, the band of the
-sign-off run), the error
-left the step with an overshoot of about 20 mV at 160 ns and then fell with a time constant of
-about 38 ns. Holding VCMI with an ideal buffer gave 392.5 ns, the VCM gates or the level gates
-of C1 and C3 three times as wide 376.3 ns and 375.4 ns (369.7 ns both), a tail of 24 uA with
-sinks of 16 uA 380.0 ns and 26 uA with 18 uA 551.4 ns. 0.5 uA more into IB, which raises every
-current of the ota by about a quarter, gave 331.0 ns, and twice the current in the booster
-loads 435.4 ns. Halving the replica booster's capacitor CBR left 381.3 ns, while halving CBN
-and CBP, the capacitors on the gates of the regulated cascodes, gave 282.0 ns. The booster
+**A slow doublet from the booster compensation.** On the extracted core the cyclic step with d =
+0 still took 380.8 ns at ss_cold after the larger tail (second layout). In copies of that case
+at ss_cold (the extraction of commit 1704050, the cyclic case alone, the band of the sign-off
+run), the error left the step with an overshoot of about 20 mV at 160 ns and then fell with a
+time constant of about 38 ns. Holding VCMI with an ideal buffer gave 392.5 ns, the VCM gates or
+the level gates of C1 and C3 three times as wide 376.3 ns and 375.4 ns (369.7 ns both), a tail
+of 24 uA with sinks of 16 uA 380.0 ns and 26 uA with 18 uA 551.4 ns. 0.5 uA more into IB, which
+raises every current of the ota by about a quarter, gave 331.0 ns, and twice the current in the
+booster loads 435.4 ns. Halving the replica booster's capacitor CBR left 381.3 ns, while halving
+CBN and CBP, the capacitors on the gates of the regulated cascodes, gave 282.0 ns. The booster
 loops thus leave a slow pole-zero doublet in the step at beta = 0.3. With less capacitance the
-booster loop rings, as the first ota had shown, and the counting steps at ss_cold slow down:
-the level step to -1 there read 253.5 ns with 100 fF, 323.6 ns with 84 fF (7.5 um), 339.2 ns
-with 73 fF (6.9 um) and 347.7 ns with 51 fF (5.8 um), and the cyclic step 380.8 ns, 357.9 ns,
-336.6 ns and 278.3 ns. With CBN and CBP as 6.9 um squares (73 fF, commit aaa9825) both cases
-lay near 338 ns at ss_cold, and int_settle on the extraction read 341.8 ns for the counting
-cases (ss_hot) and 337.7 ns for the cyclic step (ss_cold). That change was taken back together
-with the channel's move to the extraction (section Layout), so the ota keeps 100 fF and the
-cyclic step on the extraction stays open.
+booster loop rings, as the first ota had shown, and the counting steps at ss_cold slow down: the
+level step to -1 there read 253.5 ns with 100 fF, 323.6 ns with 84 fF (7.5 um), 339.2 ns with 73
+fF (6.9 um) and 347.7 ns with 51 fF (5.8 um), and the cyclic step 380.8 ns, 357.9 ns, 336.6 ns
+and 278.3 ns. With CBN and CBP as 6.9 um squares (73 fF, commit aaa9825) both cases lay near 338
+ns at ss_cold, and int_settle on the extraction read 341.8 ns for the counting cases (ss_hot)
+and 337.7 ns for the cyclic step (ss_cold). That change was taken back together with the
+channel's move to the extraction (section Layout), so the ota keeps 100 fF and the cyclic step
+on the extraction stays open.
 
 **int_loop stopped at ss_hot.** In the whole CI run on commit daac13e (the ota with its 20 uA
 tail) the clocked settling transient of int_loop stopped at ss_hot with 'timestep too small' at
