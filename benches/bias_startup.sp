@@ -37,6 +37,11 @@ let power_uw = supply_v*(icell_a + iref_a)*1e6
 echo "iref_ua = $&iref_ua"
 echo "vcmi_v = $&vcmi_at"
 echo "power_uw = $&power_uw"
+* ngspice CPU seconds from utime and stime in /proc, because rusage reports wall-clock
+* time in this build; $d passes a dollar sign to the shell
+set d = $
+shell echo
+shell xargs -n1 -a /proc/$d{PPID}/stat | sed -n -e 14p -e 15p | paste -s -d+ | bc | numfmt --to-unit=100 --format=%.2f | xargs echo cpu_s \=
 .endc
 
 .end

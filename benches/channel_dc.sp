@@ -18,7 +18,7 @@ Vinn inn_s 0 pwl(0 0 {tramp} {vcm - vin0/2}
 + {tin5} {vcm - vin4/2} {tin5 + 10n} {vcm - vin5/2} {tin6} {vcm - vin5/2} {tin6 + 10n} {vcm - vin6/2}
 + {tin7} {vcm - vin6/2} {tin7 + 10n} {vcm - vin7/2})
 .save v(valid) v(word) v(xdut.outp) v(xdut.outn) i(vdd) i(vrefp) i(vrefn) i(vcm)
-+ v(xdut.p2) v(xdut.clko) v(xdut.cyc) v(xdut.stb) v(xdut.p1e)
++ v(xdut.p2) v(xdut.clko) v(xdut.cyc) v(xdut.stb) v(xdut.p1e) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vcmi)
 .tran 10n {tstop} 0 50n
 
 .csparam t0_c={t0}
@@ -76,6 +76,17 @@ let to = t0_c + 212*tphase_c
 meas tran outcm avg common from=$&from to=$&to
 let cm_error = 1000*(outcm - vcm_c)
 
+* OTA input common mode against VCMI over the seven measured conversions
+let input_cm = (v(xdut.xcore.xp) + v(xdut.xcore.xn))/2 - v(xdut.vcmi)
+let from = t0_c + 48*tphase_c
+let to = t0_c + 384*tphase_c
+meas tran input_cm_min min input_cm from=$&from to=$&to
+meas tran input_cm_max max input_cm from=$&from to=$&to
+meas tran vcmi_avg avg v(xdut.vcmi) from=$&from to=$&to
+let input_cm_low = 1000*input_cm_min
+let input_cm_high = 1000*input_cm_max
+let vcmi_level = 1000*vcmi_avg
+
 * order at the boundary into the first cyclic step of conversion 1 (phase 35 is a P2 phase):
 * the old phase ends, CLKO rises and the mode changes, STB fires, the next phase starts
 let from = t0_c + 84*tphase_c - 5e-9
@@ -110,6 +121,9 @@ echo "code6 = $&code6"
 echo "code7 = $&code7"
 echo "power_uw = $&power"
 echo "out_cm_error_mv = $&cm_error"
+echo "ota_input_cm_low_mv = $&input_cm_low"
+echo "ota_input_cm_high_mv = $&input_cm_high"
+echo "vcmi_mv = $&vcmi_level"
 echo "clko_lead_ns = $&clko_lead"
 echo "order_margin_ns = $&order"
 * ngspice CPU seconds of the run. rusage reports wall-clock time in this ngspice build, so

@@ -72,6 +72,7 @@ Cqh qh 0 20f
 Cql ql 0 20f
 
 .save v(outp) v(outn) v(inp) v(inn) v(p1) v(p1e)
++ v(xdut.xota.boost_n) v(xdut.xota.boost_p) v(xdut.xota.fold_n) v(xdut.xota.fold_p)
 .tran 5n {tstop} {tres} 20n
 
 .csparam tres_c={tres}
@@ -79,20 +80,30 @@ Cql ql 0 20f
 .csparam vcm_c={vcm}
 .csparam half={vdd/2}
 
-* Four cases: the 0.5 V input flip at level 0, the level switched from 0 to +1 and to -1
+* Five cases: the 0.5 V input flip at level 0, the level switched from 0 to +1 and to -1
 * (VCM leaves the reference pair through two mid-rail gates), and the first cyclic step with
-* d = 0 after two counting phases of 0.25 V. Every case settles into the band of the first,
-* 0.025% of the output step of the 0.5 V flip (about 60 uV). settle_ns is the worst of the
-* three counting cases, the 0.5 V step of the specification's row; the cyclic step is printed
-* as settle_cyclic_ns. reltol is 1e-4 up to the measured phase and 1e-5 in it.
+* d = 0 and with d = +1 after two counting phases of 0.25 V. Every case settles into the band
+* of the first, 0.025% of the output step of the 0.5 V flip (about 60 uV). settle_ns is the
+* worst of the three counting cases, the 0.5 V step of the specification's row, and
+* settle_cyclic_ns the worst of the two cyclic steps. reltol is 1e-4 up to the measured phase
+* and 1e-5 in it.
+*
+* boost_min_v is the lowest regulated-cascode gate (boost_n, boost_p) from the reset phases to
+* the end of each measured phase, and cascode_vgs_min_v the lowest gate-source voltage of those
+* cascodes: a cascode that the input pair starves shows both falling towards 0 V. The phase
+* after the stretched one is left out, because it repeats the case's level on a settled output,
+* a step that no conversion makes.
 .control
-set cases = ( flip high low cyclic )
-set levels = ( 0 1 -1 0 )
-set inputs = ( 0.5 0.5 0.5 0.25 )
-set counts = ( 0 0 0 2 )
-set adjusts = ( 0 0 0 2 )
-set cyclics = ( 0 0 0 1 )
+set cases = ( flip high low cyclic_zero cyclic_high )
+set levels = ( 0 1 -1 0 1 )
+set inputs = ( 0.5 0.5 0.5 0.25 0.25 )
+set counts = ( 0 0 0 2 2 )
+set adjusts = ( 0 0 0 2 2 )
+set cyclics = ( 0 0 0 1 1 )
 let worst = 0
+let worst_cyclic = 0
+let boost_low = 10
+let vgs_low = 10
 let index = 0
 let band = 0
 foreach case $cases
@@ -145,13 +156,45 @@ foreach case $cases
   echo "step_{$case}_v = $&step"
   echo "sensor_error_{$case}_uv = $&sensor_error"
   echo "out_cm_error_{$case}_mv = $&cm_error"
+
+  * cascodes up to the end of the measured phase
+  let vgs_n = v(xdut.xota.boost_n) - v(xdut.xota.fold_n)
+  let vgs_p = v(xdut.xota.boost_p) - v(xdut.xota.fold_p)
+  meas tran boost_n_min_$case min v(xdut.xota.boost_n) from=$&tres_c to=$&tlast_point
+  meas tran boost_p_min_$case min v(xdut.xota.boost_p) from=$&tres_c to=$&tlast_point
+  meas tran vgs_n_min_$case min vgs_n from=$&tres_c to=$&tlast_point
+  meas tran vgs_p_min_$case min vgs_p from=$&tres_c to=$&tlast_point
+  let case_boost = boost_n_min_$case
+  if boost_p_min_$case < case_boost
+    let case_boost = boost_p_min_$case
+  end
+  let case_vgs = vgs_n_min_$case
+  if vgs_p_min_$case < case_vgs
+    let case_vgs = vgs_p_min_$case
+  end
+  echo "boost_min_{$case}_v = $&case_boost"
+  echo "cascode_vgs_min_{$case}_v = $&case_vgs"
+  if case_boost < boost_low
+    let boost_low = case_boost
+  end
+  if case_vgs < vgs_low
+    let vgs_low = case_vgs
+  end
+
   if index < 4
     if settle > worst
       let worst = settle
     end
+  else
+    if settle > worst_cyclic
+      let worst_cyclic = settle
+    end
   end
 end
 echo "settle_ns = $&worst"
+echo "settle_cyclic_ns = $&worst_cyclic"
+echo "boost_min_v = $&boost_low"
+echo "cascode_vgs_min_v = $&vgs_low"
 * ngspice CPU seconds of the run. rusage reports wall-clock time in this ngspice build, so
 * they come from the kernel's account of the process (utime and stime in /proc, 100 ticks a
 * second). $d passes a dollar sign to the shell, which the control language would expand.

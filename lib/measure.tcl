@@ -68,3 +68,17 @@ proc measure::largest_shift {codes other} {
     return [expr {double($worst)}]
 }
 
+
+# ngspice CPU seconds that a run log reports: the sum of its cpu_s and cpu_NAME_s lines
+proc measure::cpu_seconds {text} {
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        if {![regexp {^\s*cpu(_\w+)?_s\s*=\s*(\S*)\s*$} $line -> name value]} continue
+        if {![string is double -strict $value] || $value < 0} { error "cpu seconds are not a number: $value" }
+        set total [expr {$total + $value}]
+        incr found
+    }
+    if {!$found} { error "no cpu seconds in the log" }
+    return $total
+}

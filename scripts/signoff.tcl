@@ -1,8 +1,36 @@
 #!/usr/bin/env tclsh
 # signoff run, whole, on each configuration in signoff/, side by side, with their wall times
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
 cd $root
 file mkdir build/logs
+
+proc run_logs {dir} {
+    set logs [glob -nocomplain -types f -directory $dir run.log]
+    foreach sub [lsort [glob -nocomplain -types d -directory $dir *]] {
+        lappend logs {*}[run_logs $sub]
+    }
+    return $logs
+}
+
+# ngspice CPU seconds of every run that a configuration left, and their sum
+proc cpu_table {config} {
+    set dir build/signoff/[file rootname [file tail $config]]
+    set total 0.0
+    foreach log [run_logs $dir] {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set name [string range [file dirname $log] [string length $dir/] end]
+        if {[catch {measure::cpu_seconds $text} seconds]} {
+            puts [format "  %-60s no cpu seconds (%s)" $name $seconds]
+            continue
+        }
+        puts [format "  %-60s %9.1f s" $name $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    puts [format "  %-60s %9.1f s" "ngspice CPU of $config" $total]
+}
 
 proc collect {config pipe log} {
     global ends statuses
@@ -35,6 +63,8 @@ foreach config [dict keys $starts] {
     set handle [open $log]
     puts -nonewline [read $handle]
     close $handle
+    puts "ngspice CPU seconds of each run of $config:"
+    cpu_table $config
     puts "wall time of signoff run $config: [expr {[dict get $ends $config] - $start}] s, beside the other configurations"
     if {[dict get $statuses $config]} { set failed 1 }
 }

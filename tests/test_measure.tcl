@@ -86,3 +86,19 @@ test post_ideal { run_post channel_dc_ideal } {transfer_error_lsb = 0.333}
 test post_bow { run_post channel_dc_bow } {transfer_error_lsb = 3.000}
 test post_missing_code_fails { run_post channel_dc_missing } failed
 test post_garbled_code_fails { run_post channel_dc_garbled } failed
+
+test cpu_seconds_sum {
+    format %.2f [measure::cpu_seconds "x = 1\ncpu_s = 12.5\ncpu_mismatch_s = 3.25\n"]
+} 15.75
+
+test cpu_seconds_missing {
+    measure::cpu_seconds "settle_ns = 300\n"
+} {error: no cpu seconds in the log}
+
+test cpu_seconds_garbled {
+    measure::cpu_seconds "cpu_s = 1.2.3\n"
+} {error: cpu seconds are not a number: 1.2.3}
+
+test cpu_seconds_empty_value {
+    measure::cpu_seconds "cpu_s = \n"
+} {error: cpu seconds are not a number: }

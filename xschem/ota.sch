@@ -112,45 +112,47 @@ T {10 uA each at 0.17 uA/um, near weak inversion;
 356.6 ns at ss_cold, 10 uA gives 339.8 ns. Bulk on
 the common source, so the input works down to 0.1 V} 1270 300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MSINKN l=2u w=8u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MSINKN l=2u w=8u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=l45 lab=fold_n}
 C {lab_pin.sym} 1280 500 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 1320 530 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1320 500 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MSINKP l=2u w=8u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MSINKP l=2u w=8u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 470 0 1 {name=l49 lab=fold_p}
 C {lab_pin.sym} 1680 500 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 1720 530 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1720 500 0 1 {name=l52 lab=VSS}
-T {seven units, 14 uA: 10 uA of the pair
-plus 4 uA for the output branch} 1270 550 0 0 0.2 0.2 {}
+T {twelve units, 24 uA: above the 20 uA tail, so a cascode keeps
+4 uA when the pair steers the whole tail into its fold node, with
+room for the tail-to-sink mirror error and the tail node's own
+transient current; 10 uA of the pair plus 14 uA for the output branch} 1270 550 0 0 0.2 0.2 {}
 
 T {output branches} 2100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MTOPN l=1u w=5.8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MTOPN l=1u w=5.8u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l54 lab=cmfb}
 C {lab_pin.sym} 2120 30 0 1 {name=l55 lab=source_n}
 C {lab_pin.sym} 2120 0 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MTOPP l=1u w=5.8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MTOPP l=1u w=5.8u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 2480 0 0 0 {name=l58 lab=cmfb}
 C {lab_pin.sym} 2520 30 0 1 {name=l59 lab=source_p}
 C {lab_pin.sym} 2520 0 0 1 {name=l60 lab=VDD}
-T {two units of the IB diode, 16% wider because they run at 0.15 V
-against 0.45 V in the diode; 4 uA, gate from the CMFB} 2140 -50 0 0 0.2 0.2 {}
+T {seven units of the IB diode, 16% wider because they run at 0.15 V
+against 0.45 V in the diode; 14 uA, gate from the CMFB} 2140 -50 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MPCN l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MPCN l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l61 lab=source_n}
 C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=pcas}
 C {lab_pin.sym} 2120 230 0 1 {name=l63 lab=OUTN}
 C {lab_pin.sym} 2120 200 0 1 {name=l64 lab=source_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=MPCP l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=MPCP l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 170 0 1 {name=l65 lab=source_p}
 C {lab_pin.sym} 2480 200 0 0 {name=l66 lab=pcas}
 C {lab_pin.sym} 2520 230 0 1 {name=l67 lab=OUTP}
 C {lab_pin.sym} 2520 200 0 1 {name=l68 lab=source_p}
-T {wide PMOS cascode in its own well,
-low Vdsat for the top of the swing} 2140 245 0 0 0.2 0.2 {}
+T {wide PMOS cascode in its own well, low Vdsat for the top
+of the swing; L 1u for ro, since the 14 uA branch sets the gain} 2140 245 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNCN l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l69 lab=OUTN}
