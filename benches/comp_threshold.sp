@@ -1,13 +1,12 @@
-* comp_threshold: both comparator thresholds on the integrator core's own output staircase
+* comp_threshold: both comparator thresholds on the integrator core's own output
 
 * The feedback level is held at 0, so in counting each phase adds (Vin[p] + Vin[p-1])/4 to the
-* differential output. A large input lifts the output to the start of a window, a small one
-* steps it across the threshold, and then the same for the low comparator.
-.param tphase=406.9n tramp=1u tclk=1.2u nreset=5
+* differential output. After every strobe the control section sets the input from the decisions
+* so far: a bisection brings the output near a threshold and a 1 mV staircase then crosses it,
+* first for the high comparator and then for the low one.
+.param tphase=406.9n tramp=1u tclk=1.2u nreset=5 nphases=44
 .param tcount={tclk + nreset*tphase}
 .param vcm={vdd/2}
-.param step_high=6m step_low=6m nhigh=16 nlow=16 vup=146m vdown=-496m trim=0
-.param tdown={tcount + (nhigh + 2)*tphase}
 
 * supply and chip reference, ramped together
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -27,10 +26,10 @@ Vclk clk_s 0 pulse(0 {vdd} {tclk} 2n 2n {tphase - 2n} {2*tphase})
 Rclk clk_s clk 200
 Xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb stb clko vdd 0 clockgen
 
-* Simulator breakpoints every 0.5 ns for the 24 ns after each clock edge, where the clock
-* generator and the comparators make edges that no source marks. The source drives only its
-* resistor. With 1 ns corners for 15 ns the run at ss_cold stopped 16 ns after an edge.
-Vgrid grid 0 pwl(0n 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1 12n 0 12.5n 1 13n 0 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1 16n 0 16.5n 1 17n 0 17.5n 1 18n 0 18.5n 1 19n 0 19.5n 1 20n 0 20.5n 1 21n 0 21.5n 1 22n 0 22.5n 1 23n 0 23.5n 1 24n 0 30n 0 {tphase} 0) r=0 td={tclk - 1n}
+* Simulator breakpoints every 1 ns from 1 ns before each clock edge to 21 ns after it, where
+* the clock generator and the comparators make edges that no source marks. The source drives
+* only its resistor.
+Vgrid grid 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 {tphase} 0) r=0 td={tclk - 1n}
 Rgrid grid 0 1k
 
 * modes change 5 ns after the clock edge, reset ends into counting
@@ -48,11 +47,8 @@ Rdhb logic_s dhb 1k
 Rdl logic_s dl 1k
 Rdlb dlb 0 1k
 
-* sensor input: up to the high window, small steps, down to the low window, small steps
-Vdiff diff 0 pwl(0 0 {tcount + 10n} 0 {tcount + 11n} {vup + trim}
-+ {tcount + tphase + 10n} {vup + trim} {tcount + tphase + 11n} {2*step_high + trim}
-+ {tdown + 10n} {2*step_high + trim} {tdown + 11n} {vdown + trim}
-+ {tdown + tphase + 10n} {vdown + trim} {tdown + tphase + 11n} {-2*step_low + trim})
+* sensor input, set by the control section between strobes
+Vdiff diff 0 dc 0
 Binp inp_s 0 v=v(cm_s) + v(diff)/2
 Binn inn_s 0 v=v(cm_s) - v(diff)/2
 Rinp inp_s inp 20k
@@ -95,6 +91,8 @@ XCq_low q_low 0 cparasitic C=20f
 .csparam tphase_c={tphase}
 .csparam tramp_c={tramp}
 .csparam tcount_c={tcount}
+.csparam tstop_c={tcount + nphases*tphase}
+.csparam nphases_c={nphases}
 .csparam vdd_c={vdd}
 .csparam vcm_c={vcm}
 .csparam half={vdd/2}
@@ -104,220 +102,275 @@ set tphase = $&tphase_c
 set tcount = $&tcount_c
 set half = $&half
 
-* A coarse run with 6 mV steps across 76 mV to 172 mV and back across -76 mV to -172 mV,
-* then a fine run with 1 mV steps that starts just short of each coarse result. With the
-* level held at 0 the core integrates its own offset, a drift of several mV a phase in some
-* mismatch samples, so the second run cancels it with a constant input (trim), and a side
-* that the drift kept from flipping in the first run gets a coarse window again.
-set step_high = 0.006
-set step_low = 0.006
-set nhigh = 16
-set nlow = 16
-set vup = 0.146
-set vdown = -0.496
-set trim = 0
-foreach pass 1 2
-  if $pass = 2
-    alterparam step_high = $step_high
-    alterparam step_low = $step_low
-    alterparam nhigh = $nhigh
-    alterparam nlow = $nlow
-    alterparam vup = $vup
-    alterparam vdown = $vdown
-    alterparam trim = $trim
-    reset
-  end
-  let tdown = $tcount + ($nhigh + 2)*$tphase
-  let tstop = tdown + ($nlow + 2)*$tphase + 150n
+* reltol 1e-4 through the supply ramp, where 5e-4 stopped two mismatch samples at ss_cold
+* with 'timestep too small' at 0.56 us, then 5e-4
+option reltol=1e-4
+stop when time > $&tramp_c
+tran 10n $&tstop_c 0 50n
+let stopped = 0
+let reached = time[length(time) - 1]
+if reached < tramp_c
+  let stopped = reached
+end
+delete all
+option reltol=5e-4
 
-  * reltol 1e-4 through the supply ramp, where 5e-4 stopped two mismatch samples at ss_cold
-  * with 'timestep too small' at 0.56 us, then back to 5e-4
-  option reltol=1e-4
-  stop when time > $&tramp_c
-  tran 10n $&tstop 0 50n
-  delete all
-  option reltol=5e-4
+* Each comparator is searched in its own coordinate x, the output for the high one and minus
+* the output for the low one, so that both thresholds sit near x = 125 mV in a window from
+* 76 mV to 172 mV. A bisection narrows the window to 7 mV, and a staircase of 1 mV steps from
+* 0.5 mV below that bracket gives the threshold as the middle of its last two levels.
+let window_low = 0.076
+let window_high = 0.172
+let coarse_width = 0.007
+let unit_step = 0.001
+let input_limit = 0.45
+
+let count = nphases_c
+let level = vector(count)*0
+let common = vector(count)*0
+let input = vector(count)*0
+let threshold = vector(2)*0
+let found = vector(2)*0
+let delay = vector(2)*0
+let strobe_cm = 0
+
+let side = 0
+let sign = 1
+let stage = 0
+let moving = 0
+let bottom = window_low
+let top = window_high
+let top_tested = 0
+let sweep = 0
+let stair = 0
+let steps = 0
+let last_x = 0
+let ceiling = window_high
+let drift = 0
+let missing = 0
+let finished = 0
+let final_strobe = 0
+
+* One step a phase: run to 100 ns after the strobe, read the output at the strobe and the
+* latched decisions, then set the input of this phase.
+let k = 0
+while k < count
+  if stopped > 0
+    break
+  end
+  if finished > 0
+    break
+  end
+  let edge = $tcount + k*$tphase
+  let pause = edge + 100n
+  stop when time > $&pause
   resume
+  delete all
 
-  * Output and decisions at every strobe from the end of reset on, index k after phase k - 1.
-  * STB is high through each phase and low in the gap, so a strobe is its first rise after the
-  * gap begins.
+  * A transient that stopped short voids the run, because the strobes it lacks would read as
+  * a threshold of 0 V.
+  let reached = time[length(time) - 1]
+  if reached < pause
+    let stopped = reached
+    break
+  end
+
+  * STB is high through each phase and low in the gap, so the strobe is its first rise after
+  * the gap begins.
   let output = v(outp) - v(outn)
-  let common = (v(outp) + v(outn))/2
-  let count = $nhigh + $nlow + 5
-  let strobe = vector(count)*0
-  let level = vector(count)*0
-  let cm = vector(count)*0
-  let high = vector(count)*0
-  let low = vector(count)*0
-  let k = 0
-  while k < count
-    let edge = $tcount + k*$tphase
-    let dropped = vecmin(time + (1 - (v(stb) lt $half)*(time gt edge)))
-    let instant = vecmin(time + (1 - (v(stb) gt $half)*(time gt dropped)))
-    let at = time eq instant
-    let read = vecmin(time + (1 - (time gt instant + 100n)))
-    let later = time eq read
-    let strobe[k] = instant
-    let level[k] = vecmax(output*at) + vecmin(output*at)
-    let cm[k] = vecmax(common*at) + vecmin(common*at) - vcm_c
-    let high[k] = vecmax(v(q_high)*later) gt $half
-    let low[k] = vecmax(v(q_low)*later) gt $half
-    let k = k + 1
+  let dropped = vecmin(time + (1 - (v(stb) lt $half)*(time gt edge)))
+  let instant = vecmin(time + (1 - (v(stb) gt $half)*(time gt dropped)))
+  if instant > pause
+    let missing = missing + 1
+  end
+  let at = time eq instant
+  let level[k] = vecmax(output*at) + vecmin(output*at)
+  let common[k] = vecmax((v(outp) + v(outn))/2*at) + vecmin((v(outp) + v(outn))/2*at) - vcm_c
+  let final_strobe = instant
+  let decided_high = v(q_high)
+  let decided_low = v(q_low)
+  let high = decided_high[length(time) - 1] gt $half
+  let low = decided_low[length(time) - 1] gt $half
+
+  * drift of the core with the level at 0, from the last phase against its inputs
+  let previous = 0
+  if k > 0
+    let previous = input[k - 1]
+  end
+  if k > 1
+    let drift = level[k] - level[k - 1] - (input[k - 2] + input[k - 1])/4
+  end
+  if k = 1
+    let drift = level[1] - level[0] - input[0]/4
   end
 
-  * First strobe after which DH reads high, and first after which DL reads low. An edge
-  * missing from a window marks a threshold beyond it.
-  let last_high = $nhigh + 2
-  let flip_high = 0
-  let k = 1
-  while k <= last_high
-    if flip_high = 0
-      if high[k] > 0.5
-        let flip_high = k
+  let x = sign*level[k]
+  let beyond = high
+  if side = 1
+    let beyond = 1 - low
+  end
+  let ended = 0
+
+  * coarse test, counted where it lands inside the bracket
+  if stage = 1
+    if x > bottom
+      if x < top
+        if beyond > 0
+          let top = x
+          let top_tested = 1
+        else
+          let bottom = x
+        end
       end
     end
-    let k = k + 1
+    if top - bottom <= coarse_width
+      let stage = 2
+      let moving = 0
+    end
   end
-  let flip_low = 0
-  let k = last_high + 1
-  while k < count
-    if flip_low = 0
-      if low[k] < 0.5
-        let flip_low = k
+
+  * 1 mV staircase, where the first level beyond gives the threshold
+  if stage = 3
+    if beyond > 0
+      if steps > 0
+        let found[side] = 1
+        let threshold[side] = sign*(x + last_x)/2
+        if side = 0
+          let crossing = vecmin(time + (1 - (v(q_high) gt $half)*(time gt instant)))
+          let strobe_cm = common[k]
+        else
+          let crossing = vecmin(time + (1 - (v(q_low) lt $half)*(time gt instant)))
+        end
+        if crossing < pause
+          let delay[side] = crossing - instant
+        end
+      end
+      let ended = 1
+    else
+      let last_x = x
+      let steps = steps + 1
+      if x > ceiling
+        let ended = 1
       end
     end
-    let k = k + 1
   end
 
-  let th_high = level[last_high]
-  let on_high = strobe[last_high]
-  if flip_high > 0
-    let th_high = (level[flip_high] + level[flip_high - 1])/2
-    let on_high = strobe[flip_high]
-  end
-  if high[0] > 0.5
-    let th_high = level[0]
-  end
-  let th_low = level[count - 1]
-  let on_low = strobe[count - 1]
-  if flip_low > 0
-    let th_low = (level[flip_low] + level[flip_low - 1])/2
-    let on_low = strobe[flip_low]
-  end
-  if low[last_high] < 0.5
-    let th_low = level[last_high]
-  end
-
-  if $pass = 1
-    * both comparators and their ladders
-    let from = $tcount
-    meas tran current_vdd avg i(vsense_vdd) from=$&from to=$&tstop
-    meas tran current_refp avg i(vsense_refp) from=$&from to=$&tstop
-    meas tran current_refn avg i(vsense_refn) from=$&from to=$&tstop
-    let power_uw = 1e6*(vdd_c*current_vdd + (vcm_c + 0.25)*current_refp + (vcm_c - 0.25)*current_refn)
-    set power_uw = $&power_uw
-    set coarse_high = $&th_high
-    set coarse_low = $&th_low
-    set delay_high = 0
-    set delay_low = 0
-    if flip_high > 0
-      meas tran decided_high_coarse when v(q_high)=$half rise=1 from=$&on_high
-      let delay = decided_high_coarse - on_high
-      set delay_high = $&delay
+  if ended > 0
+    if side = 1
+      let finished = 1
+    else
+      let side = 1
+      let sign = -1
+      let stage = 0
+      let moving = 0
+      let bottom = window_low
+      let top = window_high
+      let top_tested = 0
     end
-    if flip_low > 0
-      meas tran decided_low_coarse when v(q_low)=$half fall=1 from=$&on_low
-      let delay = decided_low_coarse - on_low
-      set delay_low = $&delay
-    end
-
-    * Core gain g and per-phase drift d from the coarse run: the high steps give g*step + d,
-    * the two-phase step down gives g*vdown/2 + 2d. A trim of -2d/g cancels d.
-    let rise = (level[last_high] - level[2])/$nhigh
-    let fall = level[last_high + 2] - level[last_high]
-    let gain = (fall - 2*rise)/($vdown/2 - 2*$step_high)
-    let drift = rise - gain*$step_high
-    let trim = -2*drift/gain
-
-    * second run, 1 mV steps from 0.5 mV short of the last strobe that did not flip
-    set fine_high = 0
-    set fine_low = 0
-    let high_target = 0.076
-    let step_high = 0.006
-    let count_high = 16
-    if flip_high > 2
-      set fine_high = 1
-      let high_target = level[flip_high - 1] - 0.0005
-      let step_high = 0.001
-      let count_high = 7
-    end
-    let low_target = -0.076
-    let step_low = 0.006
-    let count_low = 16
-    if flip_low > last_high + 2
-      set fine_low = 1
-      let low_target = level[flip_low - 1] + 0.0005
-      let step_low = 0.001
-      let count_low = 7
-    end
-    let vup_next = $vup + 2*(high_target - level[2] + 1.5*drift)/gain - (step_high - $step_high)
-    let predicted = high_target + count_high*gain*step_high
-    let vdown_next = 2*(low_target - predicted)/gain - (step_high - step_low)
-    set vup = $&vup_next
-    set vdown = $&vdown_next
-    set trim = $&trim
-    set step_high = $&step_high
-    set step_low = $&step_low
-    set nhigh = $&count_high
-    set nlow = $&count_low
   end
 
-  if $pass = 2
-    * A fine window that does not bracket its edge keeps the coarse result. Where it does, the
-    * overdrive at the deciding strobe is at most 1 mV, which is what decision_ns is read at.
-    if $fine_high = 1
-      if flip_high < 3
-        let th_high = $coarse_high
-      else
-        meas tran decided_high when v(q_high)=$half rise=1 from=$&on_high
-        let delay = decided_high - on_high
-        set delay_high = $&delay
+  * The move to the middle of a window ends with the input at 0, in two phases from reset and
+  * in three from the other side. Each input enters two phases, so a move made in one leaves
+  * the input swinging from phase to phase. The staircase runs on a constant input that also
+  * cancels the core's drift. With a large input at the strobe the comparator reads up to
+  * about 1 mV low, so the bisection only brackets and the staircase gives the threshold.
+  let drive = stair
+  if stage = 2
+    if moving = 1
+      let drive = stair
+      let stage = 3
+      let steps = 0
+    end
+    if moving = 0
+      let stair = 2*(sign*unit_step - drift)
+      let ceiling = window_high + unit_step/2
+      if top_tested > 0
+        let ceiling = top + 4*unit_step
+      end
+      let start = sign*(bottom - unit_step/2) - level[k] - 2*drift
+      let drive = (4*start - previous - stair)/2
+      let moving = 1
+    end
+  end
+  if stage = 1
+    let drive = 4*(sign*(top + bottom)/2 - level[k] - drift) - previous
+  end
+  if stage = 0
+    if moving = 2
+      let drive = 0
+      let stage = 1
+    end
+    if moving = 1
+      let drive = sweep
+      let moving = 2
+    end
+    if moving = 0
+      let sweep = sign*(top + bottom)/2 - level[k] - 3*drift - previous/4
+      let drive = sweep
+      let moving = 1
+      if side = 0
+        let drive = 2*(sign*(top + bottom)/2 - level[k] - 2*drift) - previous/2
+        let moving = 2
       end
     end
-    if $fine_low = 1
-      if flip_low < last_high + 3
-        let th_low = $coarse_low
-      else
-        meas tran decided_low when v(q_low)=$half fall=1 from=$&on_low
-        let delay = decided_low - on_low
-        set delay_low = $&delay
-      end
-    end
-    let strobe_cm_mv = 1000*cm[flip_high]
   end
+  if drive > input_limit
+    let drive = input_limit
+  end
+  if drive < -input_limit
+    let drive = -input_limit
+  end
+  let input[k] = drive
+  alter vdiff dc = $&drive
+  let k = k + 1
 end
 
-let power_uw = $power_uw
-let th_high_mv = 1000*th_high
-let th_low_mv = 1000*th_low
-let error_high = abs(th_high - 0.125)
-let error_low = abs(th_low + 0.125)
-let error_mv = 1000*error_high
-if error_low > error_high
-  let error_mv = 1000*error_low
-end
-echo "th_high_mv = $&th_high_mv"
-echo "th_low_mv = $&th_low_mv"
-echo "error_mv = $&error_mv"
-echo "power_uw = $&power_uw"
-let decision_ns = 1e9*$delay_high
-if $delay_low > $delay_high
-  let decision_ns = 1e9*$delay_low
-end
-echo "decision_ns = $&decision_ns"
-if $pass = 2
-  echo "strobe_cm_mv = $&strobe_cm_mv"
+if stopped > 0
+  let stopped_us = 1e6*stopped
+  echo "comp_threshold: the transient stopped at $&stopped_us us, so no figure is printed"
+else
+  * both comparators and their ladders, from the end of reset to the last strobe
+  let from = $tcount
+  let to = final_strobe
+  meas tran current_vdd avg i(vsense_vdd) from=$&from to=$&to
+  meas tran current_refp avg i(vsense_refp) from=$&from to=$&to
+  meas tran current_refn avg i(vsense_refn) from=$&from to=$&to
+  let power_uw = 1e6*(vdd_c*current_vdd + (vcm_c + 0.25)*current_refp + (vcm_c - 0.25)*current_refn)
+  echo "power_uw = $&power_uw"
+  echo "phases = $&k"
+
+  * Beyond the window the bench knows a bound, not a figure, so it prints none.
+  let complete = found[0]*found[1]*finished
+  if missing > 0
+    echo "comp_threshold: strobes are missing from the run"
+    let complete = 0
+  end
+  if finished = 0
+    echo "comp_threshold: the search did not end within its phases"
+  end
+  if found[0] = 0
+    echo "comp_threshold: the high threshold lies outside its window"
+  end
+  if found[1] = 0
+    echo "comp_threshold: the low threshold lies outside its window"
+  end
+  if complete > 0
+    let th_high_mv = 1000*threshold[0]
+    let th_low_mv = 1000*threshold[1]
+    let error_high = abs(threshold[0] - 0.125)
+    let error_low = abs(threshold[1] + 0.125)
+    let error_mv = 1000*error_high
+    if error_low > error_high
+      let error_mv = 1000*error_low
+    end
+    let decision_ns = 1e9*vecmax(delay)
+    let strobe_cm_mv = 1000*strobe_cm
+    echo "th_high_mv = $&th_high_mv"
+    echo "th_low_mv = $&th_low_mv"
+    echo "error_mv = $&error_mv"
+    echo "decision_ns = $&decision_ns"
+    echo "strobe_cm_mv = $&strobe_cm_mv"
+  end
 end
 
 * ngspice CPU seconds of the run. rusage reports wall-clock time in this ngspice build, so
@@ -326,5 +379,10 @@ end
 set d = $
 shell echo
 shell xargs -n1 -a /proc/$d{PPID}/stat | sed -n -e 14p -e 15p | paste -s -d+ | bc | numfmt --to-unit=100 --format=%.1f | xargs echo cpu_s \=
+
+* the exit status voids a stopped run
+if stopped > 0
+  quit 1
+end
 .endc
 .end

@@ -34,6 +34,25 @@ little of the 0.58 V of headroom. At VCM +- 0.25 V on each output the gain falls
 swing of about +-0.21 V keeps 71 dB or more. This was measured in a side run with ideal bench
 loops, and the row ota_gain, which is measured at the output common mode, is met.
 
+**Cascodes starved at every level change.** The sinks carried 14 uA against the 20 uA tail, so
+about 30 mV of input difference steered more than 14 uA into one fold node and turned its
+cascode off. Every level change and most cyclic steps bring 137 mV to 166 mV. The booster then
+pulled the cascode gate to ground and climbed back on its 1 uA into CBN or CBP, for 36 ns to
+87 ns. In int_settle at ss_cold (the landed ota, sign-off settings) the booster outputs fell to
+1 mV to 11 mV in every case, and this was the slow doublet of the cyclic step (section
+Integrator). The sinks now carry 24 uA (twelve units), above the tail, and the output branches
+14 uA (seven top units), so a cascode keeps at least 4 uA when the pair steers the whole tail to
+its side. In ota_ac the first try, tops widened for the new current and nothing else, read
+58.3 dB at ss_cold and 63.3 dB at tt: the PMOS cascodes ran at three times their current density
+and took the top sources' headroom. PMOS cascodes of 120 um / 1 um keep the former density and
+bring back 71.1 dB (ss_hot) to 75.7 dB (ff_cold). Sinks of 22 uA read 1.3 dB more but leave only
+2 uA for the mirror error between tail and sinks and the tail node's own transient current. The
+NMOS cascodes went from 10 um to 30 um (three fingers) for the 14 uA, which lifts the gain at
+the counting swing of VCM +- 0.21 V at ss_hot from 65.7 dB to 66.4 dB. The ota with its bias
+cell draws 77.5 uW at tt in ota_ac, against 52.8 uW before. Lower overdrive on the PMOS cascode
+bias (MPCAS 2 um or 1.5 um wide) lost 2 dB to 5 dB, because the top sources then leave
+saturation.
+
 Comparator
 ----------
 

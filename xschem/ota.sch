@@ -154,18 +154,19 @@ C {lab_pin.sym} 2520 200 0 1 {name=l68 lab=source_p}
 T {wide PMOS cascode in its own well, low Vdsat for the top
 of the swing; L 1u for ro, since the 14 uA branch sets the gain} 2140 245 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNCN l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNCN l=0.5u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l69 lab=OUTN}
 C {lab_pin.sym} 2080 400 0 0 {name=l70 lab=boost_n}
 C {lab_pin.sym} 2120 430 0 1 {name=l71 lab=fold_n}
 C {lab_pin.sym} 2120 400 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=MNCP l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=MNCP l=0.5u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 370 0 1 {name=l73 lab=OUTP}
 C {lab_pin.sym} 2480 400 0 0 {name=l74 lab=boost_p}
 C {lab_pin.sym} 2520 430 0 1 {name=l75 lab=fold_p}
 C {lab_pin.sym} 2520 400 0 1 {name=l76 lab=VSS}
-T {NMOS cascode, regulated by the booster,
-because NMOS gm/gds is only 20 to 30 here} 2140 445 0 0 0.2 0.2 {}
+T {NMOS cascode, regulated by the booster, because NMOS gm/gds
+is only 20 to 30 here; three fingers for the 14 uA branch, so it
+keeps its drain-source room at the low end of the swing} 2140 445 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MBOOSTN l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l77 lab=boost_n}
