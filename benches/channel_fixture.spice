@@ -29,11 +29,12 @@ Rinn inn_s inn 20k
 Cinp inp 0 2p
 Cinn inn 0 2p
 
-* Simulator breakpoints every 0.25 ns for the 15 ns after each clock edge. The edges that the clock
-* generator and the comparators make inside the channel are marked by no source, and a
-* large step that runs into one stops ngspice with 'timestep too small'. This source
-* drives only its resistor, so the circuit is untouched.
-Vgrid grid 0 pwl(0n 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1 2n 0 2.25n 1 2.5n 0 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1 4n 0 4.25n 1 4.5n 0 4.75n 1 5n 0 5.25n 1 5.5n 0 5.75n 1 6n 0 6.25n 1 6.5n 0 6.75n 1 7n 0 7.25n 1 7.5n 0 7.75n 1 8n 0 8.25n 1 8.5n 0 8.75n 1 9n 0 9.25n 1 9.5n 0 9.75n 1 10n 0 10.25n 1 10.5n 0 10.75n 1 11n 0 11.25n 1 11.5n 0 11.75n 1 12n 0 12.25n 1 12.5n 0 12.75n 1 13n 0 13.25n 1 13.5n 0 13.75n 1 14n 0 14.25n 1 14.5n 0 14.75n 1 15n 0 20n 0 {tphase} 0) r=0 td={tclk - 1n}
+* Simulator breakpoints every 0.5 ns from 1 ns before each clock edge to 16 ns after it, then
+* every 1 ns to 20 ns, which covers CLKO, the strobe and the comparators' regeneration at
+* every corner. The edges that the clock generator and the comparators make inside the
+* channel are marked by no source, and a large step that runs into one stops ngspice with
+* 'timestep too small'. This source drives only its resistor, so the circuit is untouched.
+Vgrid grid 0 pwl(0n 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1 12n 0 12.5n 1 13n 0 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1 16n 0 16.5n 1 17n 0 18n 1 19n 0 20n 1 21n 0 22n 1 {tphase} 0) r=0 td={tclk - 1n}
 Rgrid grid 0 1k
 
 Xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n valid

@@ -106,6 +106,22 @@ at reltol 1e-4 and the rest at 5e-4, and the two samples read 7.08 mV and 1.80 m
 grid. The bench's grid has corners every 0.5 ns for 24 ns, which covers the strobe, the decision
 and the start of the next phase.
 
+**The threshold bench cost two thirds of CI.** comp_threshold ran a 64-phase staircase and took
+458 s to 500 s of ngspice a sample, and the planted comparator fault reran all 30 samples. A
+1 ns breakpoint grid alone only brought a sample at ss_cold from about 440 s to 358 s. Most time
+points fall 2 ns to 5 ns and 10 ns to 15 ns after each clock edge, where the circuit itself
+switches, so the number of phases sets the cost. The bench now makes one transient and sets each
+phase's input from the decisions so far: a bisection brings the output to within 7 mV of a
+threshold and a 1 mV staircase then crosses it, 19 to 26 phases in all, 139 s to 152 s a sample
+at ss_cold and 117 s to 185 s at the four corners without mismatch. A 2-phase reset moved the
+high threshold by 2.8 mV and a bisection alone read up to 1 mV low, so both were dropped. On
+three mismatch samples at ss_cold (seeds 1 to 3) it read within 0.06 mV to 0.58 mV of a copy
+with 0.25 mV steps. The former bench read 0.13 mV to 0.78 mV from the new one where its figure
+came from its 1 mV pass, but 1.4 mV to 3.7 mV where its fine window missed the threshold and its
+6 mV pass gave the figure (sample 2: 4.83 mV of error against 8.49 mV now and 7.91 mV with
+0.25 mV steps), so the 0.5 mV agreement with it that was aimed for is not met on every figure.
+A run that stops or finds no threshold now prints no figure.
+
 The notes below come from the first comparator, equal pairs on ladder taps at VCM +- Vref/8,
 which the ratioed cell replaced.
 

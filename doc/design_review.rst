@@ -231,3 +231,80 @@ corners and the channel simulated at the typical corner.
        latch. On the core bench at ss_cold without mismatch it reads 1.48 mV of error, where
        equal pairs on VCM +- Vref/8 taps read 31.7 mV (``doc/design_notes.rst``).
      - comparator_threshold and ``make comparator-nominal``.
+
+Review after the core was drawn
+-------------------------------
+
+The landed channel was read as netlists and waveforms (one conversion at tt with the OTA's inner
+nodes, block runs at ss_cold on the schematic and on the extraction, and the whole of CI on a
+fresh clone with each bench's ngspice CPU).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - The sinks carried 14 uA against a 20 uA tail, so every level change and most cyclic
+       steps turned one NMOS cascode off, and its booster output fell to 4 mV and took 36 ns
+       to 87 ns to climb back.
+     - serious
+     - Sinks of 24 uA, above the tail, with output branches of 14 uA, PMOS cascodes of
+       120 um / 1 um and NMOS cascodes of 30 um, which keep the gain at 71 dB or more.
+     - int_settle prints ``boost_min_v`` and ``cascode_vgs_min_v`` over its five cases,
+       including a cyclic step with d = +1 from 0.25 V (``settle_cyclic_high_ns``), at every
+       corner on the schematic (birca.toml) and the extraction (integrator_core.toml).
+       ota_gain in both configurations.
+   * - R16
+     - C3's bottom plates floated through reset and counting and landed on the outputs at the
+       first cyclic step, which pulled the OTA input common mode to 0.096 V against VCMI
+       0.207 V.
+     - serious
+     - A 1 um / 2 um transmission gate ties each C3 bottom plate to VCM while CYC is low.
+     - channel_dc prints ``ota_input_cm_low_mv`` and ``ota_input_cm_high_mv`` against VCMI
+       over its seven conversions at every corner.
+   * - R17
+     - The drawn core is a track router's layout with five to seven times the estimated
+       wiring, 98,011 um2 for what fits in 20,000 um2.
+     - serious
+     - Not fixed here. The hand placement comes with the channel's move to the extracted core,
+       after the model. The layout script places the new devices of R15 and R16, and DRC and
+       LVS stay clean.
+     - The pending rows on the extracted settling and cyclic gain (``signoff/pending``).
+   * - R18
+     - No bench showed the OTA's three booster loops stable.
+     - serious
+     - None needed: the loops keep more than 80 degrees.
+     - ota_loops breaks each booster loop (boost_n, boost_p and the replica) by double
+       injection in the counting phase, at every corner, with the project's row
+       booster_phase_margin (at least 60 degrees) in both configurations.
+   * - R19
+     - Five pending reasons called signoff's documented rule a tool fault.
+     - minor
+     - The reasons now give the row's figure on the extracted ota and core and say why
+       signoff still files it as ROW/schematic.
+     - ``signoff/pending``, printed by CI.
+   * - R20
+     - ota_ac's held output common mode sat 18.2 mV (ss_hot) and 29.5 mV (ss_cold) from VCM
+       on the extracted ota, and at tt the operating point came from ngspice's transient
+       fallback.
+     - serious
+     - The hold is searched until the held outputs sit at the common mode that the clocked
+       CMFB gives, the fallback is switched off, and the bench stops with an error beyond
+       VCM +- 10 mV.
+     - ota_ac in both configurations, with ``gain_swing_pos_db`` and ``gain_swing_neg_db`` at
+       VCM +- 0.21 V beside ``dc_gain_db``.
+   * - CPU
+     - comp_threshold took 458 s to 500 s a sample, and the planted comparator fault reran all
+       30 samples, two thirds of CI's CPU.
+     - serious
+     - comp_threshold searches each threshold in about 20 phases (139 s to 152 s a sample at
+       ss_cold), the fault aims at the project's row comparator_nominal (four corners without
+       mismatch), and the channel decks' breakpoint grid is coarser after the comparators'
+       regeneration.
+     - Every bench prints ``cpu_s``, and ``make test`` prints each run's CPU seconds and each
+       configuration's wall time.
