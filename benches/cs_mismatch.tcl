@@ -7,9 +7,7 @@ source [file join $root lib sim.tcl]
 source [file join $root lib mismatch.tcl]
 
 set dir $env(SIGNOFF_DIR)
-set handle [open $env(SIGNOFF_NETLIST)]
-set cells [read $handle]
-close $handle
+set cells [sim::signoff_netlist]
 sim::write [file join $dir cells_nominal.spice] $cells
 sim::write [file join $dir cells_mismatch.spice] \
     [mismatch::pairs $cells integrator_core {{XCIA XCIB} {XCRA XCRB}} 0.01]

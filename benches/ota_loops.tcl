@@ -7,9 +7,7 @@ source [file join $here .. lib sim.tcl]
 source [file join $here .. lib loop.tcl]
 
 set dir $env(SIGNOFF_DIR)
-set handle [open $env(SIGNOFF_NETLIST)]
-set cells [read $handle]
-close $handle
+set cells [sim::signoff_netlist]
 sim::write [file join $dir loop_cells.spice] [loop::break_boosters $cells]
 lassign [loop::cmfb_names $cells] cmnet
 set probes [loop::booster_probes $cells]

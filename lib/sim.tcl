@@ -32,3 +32,11 @@ proc sim::write {path text} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# The cells that signoff gives a command bench, as one netlist text
+proc sim::signoff_netlist {} {
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    return $text
+}
