@@ -37,21 +37,41 @@ loops, and the row ota_gain, which is measured at the output common mode, is met
 **Cascodes starved at every level change.** The sinks carried 14 uA against the 20 uA tail, so
 about 30 mV of input difference steered more than 14 uA into one fold node and turned its
 cascode off. Every level change and most cyclic steps bring 137 mV to 166 mV. The booster then
-pulled the cascode gate to ground and climbed back on its 1 uA into CBN or CBP, for 36 ns to
-87 ns. In int_settle at ss_cold (the landed ota, sign-off settings) the booster outputs fell to
-1 mV to 11 mV in every case, and this was the slow doublet of the cyclic step (section
+pulled the cascode gate to ground and climbed back on its 1 uA into CBN or CBP, for 36 ns to 87
+ns. In a copy of int_settle at ss_cold that printed them, the landed ota's booster outputs fell
+to 1 mV to 11 mV in every case, and this was the slow doublet of the cyclic step (section
 Integrator). The sinks now carry 24 uA (twelve units), above the tail, and the output branches
 14 uA (seven top units), so a cascode keeps at least 4 uA when the pair steers the whole tail to
-its side. In ota_ac the first try, tops widened for the new current and nothing else, read
-58.3 dB at ss_cold and 63.3 dB at tt: the PMOS cascodes ran at three times their current density
-and took the top sources' headroom. PMOS cascodes of 120 um / 1 um keep the former density and
-bring back 71.1 dB (ss_hot) to 75.7 dB (ff_cold). Sinks of 22 uA read 1.3 dB more but leave only
-2 uA for the mirror error between tail and sinks and the tail node's own transient current. The
-NMOS cascodes went from 10 um to 30 um (three fingers) for the 14 uA, which lifts the gain at
-the counting swing of VCM +- 0.21 V at ss_hot from 65.7 dB to 66.4 dB. The ota with its bias
-cell draws 77.5 uW at tt in ota_ac, against 52.8 uW before. Lower overdrive on the PMOS cascode
-bias (MPCAS 2 um or 1.5 um wide) lost 2 dB to 5 dB, because the top sources then leave
-saturation.
+its side. In ota_ac the first try, sinks of 22 uA with the tops widened for their 12 uA and
+nothing else, read 58.3 dB at ss_cold and 63.3 dB at tt: the PMOS cascodes ran at three times
+their current density and took the top sources' headroom. PMOS cascodes of 120 um / 1 um keep
+the former density and bring back 71.1 dB (ss_hot) to 75.8 dB (ff_cold). Sinks of 22 uA read 1.3
+dB more but leave only 2 uA for the mirror error between tail and sinks and the tail node's own
+transient current. The NMOS cascodes went from 10 um to 30 um (three fingers) for the 14 uA,
+which lifts the gain at the counting swing of VCM +- 0.21 V at ss_hot from 65.7 dB to 66.4 dB.
+The ota with its bias cell draws 77.5 uW at tt in ota_ac, against 52.8 uW before. Lower
+overdrive on the PMOS cascode bias (MPCAS 2 um or 1.5 um wide) lost 2 dB to 5 dB, because the
+top sources then leave saturation.
+
+**ota_ac held the wrong common mode on the extraction.** The bench held the CMFB sense node at its
+value at the end of P1 of the settling run. The node rings by several mV after every phase edge
+and is still moving when a phase ends, and 2000 to 6000 of common-mode gain lie between it and
+the outputs. On the extracted ota at ss_cold that sample was 14 uV below the value that
+reproduces the clocked common mode, which gave the +29.5 mV of the held operating point, and
+the period average, 14 uV above it, gives -36.5 mV. The bench now averages the output common mode
+over the last whole period and searches the hold source until the held outputs sit there, within
+0.5 mV. It stops with an error beyond VCM +- 10 mV. At tt the landed bench had taken the settling
+run's first operating point from ngspice's transient fallback, with every CMFB capacitor floating
+in the gap. The transient now starts in P1 with the sense node set by .ic, and ``optran 0 1 1 0
+10u 0`` with strict error handling makes a failed operating point stop the run instead. The top
+sources of the larger ota leak 28 pA (ss_hot) to 87 pA (ff_cold) into the sense node, so the
+hold source is aimed a second time once the first run shows that drop.
+
+**Booster loops.** ota_loops breaks each booster loop at the booster's gate on its fold net and
+measures it by double injection in the counting phase. The landed ota read 74.3 deg to 79.3 deg
+with ff_cold the worst, and the present one 82.7 deg to 89.6 deg on the schematic and the
+extraction. Breaking the boost_n loop at the cascode gate instead read 77.10 deg against 77.07
+deg (a copy at tt, landed ota), so the figure does not depend on where the loop is broken.
 
 Comparator
 ----------
@@ -267,6 +287,28 @@ at every corner, and the output error follows the sensor's own error at about 0.
 smaller kick helps: less capacitance on the input capacitors' bottom plates and less coupling
 between the two, which swing opposite ways. The bench keeps the specification's sensor.
 
+**C3's bottom plates floated through reset and counting.** Their switches to the outputs and to
+the level (SWD, SWE) are low while CYC is 0, so C3PO and C3NO held whatever the last cyclic step
+left and landed on the outputs at the first cyclic step. In a copy of int_settle at ss_cold that
+printed the virtual grounds, the OTA input common mode fell to 0.081 V against VCMI 0.175 V in
+both cyclic cases, and design-review finding R16 saw 0.096 V against 0.207 V in a conversion at
+tt. A 1 um / 2 um transmission gate on CYCB and CYC now ties each bottom plate to VCM outside
+the cyclic steps, so C3 enters them with VCMI - VCM across it, the charge that the first step
+expects. In channel_dc the OTA input common mode then stays between VCMI - 24.2 mV and VCMI +
+41.2 mV over the seven conversions at all four corners.
+
+**Cyclic steps after the cascode repair.** With the sinks above the tail the booster doublet is
+gone, and on the schematic the cyclic step with d = 0 settles in 125.8 ns (ff_cold) to 287.7 ns
+(ss_cold), against 339.8 ns at ss_cold before. The step with d = +1 from 0.25 V is now the slower
+one at ss_cold, 325.4 ns. On the extraction at ss_cold it reads 380.6 ns: the output common mode
+dips about 35 mV at the step and recovers with a time constant near 60 ns, and the extracted
+OUTP carries 234 fF of wiring against 186 fF on OUTN, so part of that recovery shows in the
+differential output. The counting cases on the extraction read 346.5 ns at ss_cold, where the
+sensor's error 350 ns into the phase is 185 uV against 130 uV on the schematic: its recovery from
+the flip kick decays with 49 ns there against 46 ns. The landed ota had read 302.7 ns for the same
+case on its extraction, because the cascodes that turned off made the virtual grounds' common
+mode swing by about 90 mV and that swing happened to speed up the sensor's recovery.
+
 **The integrator loop oscillated near 60 MHz.** In the first channel runs the outputs rang at
 about 70 MHz with 100 mV of amplitude, in reset and in counting, from the supply ramp on. The
 switch on-resistance in the feedback path (an NMOS and a TG of 0.5 um, about 5 kOhm with C1's
@@ -359,6 +401,15 @@ of that deck, the stop went away only when the mode outputs of the sequencer wer
 through the dac bridge (the input bridges, the code outputs and the co-simulation alone did not
 matter), and a 1 kOhm resistor after the bridge, 2 ns bridge edges or gear each moved it. The
 mode interface is the place to look next.
+
+**A coarser breakpoint grid stopped at tt.** The corners every 0.25 ns for 15 ns after each
+clock edge cost about 1,700 s of ngspice a channel_dc run. Corners every 1 ns for 20 ns, which
+design-review's profile of the convert deck had found safe, stopped channel_dc at tt at 18.505
+us, 8.4 ns after a clock edge, on the landed tree, and finished the other three corners with the
+reference codes in about 900 s. Corners every 0.5 ns to 16 ns after the edge and every 1 ns to
+20 ns finished all four corners on the present tree in 1,323 s to 1,356 s (loaded machine) with
+the ideal codes, but stopped the landed tree at ff_cold, 7.2 ns after an edge, so no grid is
+proof against a stop. The channel decks carry it, and the runs are in ``doc/runs.rst``.
 
 **Mismatch samples stopped in the supply ramp.** In the first ``make yield`` run, at 1.08 V on
 the typical process, samples 3, 6, 30 and 39 of channel_dc stopped with 'timestep too small'

@@ -24,8 +24,9 @@ Serious findings
      - serious
      - The reference pair is driven from decoupled taps of an rppd ladder near VCM, with
        ratio 1/2 and taps at VCM +- Vref/4.
-     - ``make comparator-nominal`` (no mismatch, at most 15 mV at ss_cold, ss_hot and
-       1.08 V at 27 C) and the row comparator_threshold (30 samples at ss_cold).
+     - The project's row comparator_nominal (no mismatch, at most 15 mV at all four corners),
+       which the planted comparator fault aims at, ``make comparator-nominal`` (ss_cold,
+       ss_hot and 1.08 V at 27 C) and the row comparator_threshold (30 samples at ss_cold).
    * - R2
      - A full-scale input gives a raw word of 65536 units, which wraps a 17-bit word, and
        CODE reads -2048 at +0.5 V.
@@ -211,10 +212,11 @@ corners and the channel simulated at the typical corner.
        of the reference pair 2 um / 4 um.
      - int_settle prints ``settle_high_ns`` and ``settle_low_ns`` (level from 0 to +1 and
        -1) beside the input flip, and its ``settle_ns`` for the row settling is the worst of
-       the three. ``settle_cyclic_ns`` (a cyclic step with d = 0) is held to the same limit by
-       the project's row cyclic_settling, in birca.toml on the schematic and in
-       integrator_core.toml on the extracted core. With the ota's tail at 20 uA the schematic
-       reads 339.8 ns at ss_cold; the extracted core misses there (``signoff/pending``).
+       the three. ``settle_cyclic_ns`` (the worse of the cyclic steps with d = 0 and d = +1) is
+       held to the same limit by the project's row cyclic_settling, in birca.toml on the
+       schematic and in integrator_core.toml on the extracted core. With the sinks above the
+       tail the schematic reads 325.4 ns at ss_cold; the extracted core misses there with
+       380.6 ns (``signoff/pending``).
    * - R13
      - The order margin at the phase boundary was 0.27 ns at ff_cold.
      - serious

@@ -29,8 +29,8 @@ capacitors of a pair drops out of the differential transfer.
 
 | Block | Source | Contents |
 |---|---|---|
-| ota | `xschem/ota.sch` | Folded cascode, PMOS input pair, regulated NMOS cascodes, switched-capacitor CMFB of constant load |
-| integrator_core | `xschem/integrator_core.sch` | Floating input and reference pairs, C2 fixed and C1, C3 switched per side, reset, feedback-level selection, switch gating, the ota |
+| ota | `xschem/ota.sch` | Folded cascode, PMOS input pair, sinks of 24 uA above the 20 uA tail so that no cascode turns off, regulated NMOS cascodes, switched-capacitor CMFB of constant load |
+| integrator_core | `xschem/integrator_core.sch` | Floating input and reference pairs, C2 fixed and C1, C3 switched per side (C3 held at VCM outside the cyclic steps), reset, feedback-level selection, switch gating, the ota |
 | comparator | `xschem/comparator.sch` | Ratioed dynamic comparator: input and reference devices in triode below a latch precharged to VDD, reference devices 0.55 times as wide on rppd ladder taps at VCM +- Vref/4, SR latch |
 | bias | `xschem/bias.sch` | Beta multiplier in weak inversion with start-up, IB_OTA and VCMI |
 | clockgen | `xschem/clockgen.sch` | 44 transistors: non-overlapping P1, P2 with early phases, CLKO from the gap, one gate delay to STB, and STB releasing the next phase |
