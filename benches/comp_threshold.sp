@@ -150,6 +150,7 @@ let drift = 0
 let missing = 0
 let finished = 0
 let final_strobe = 0
+let retries = 0
 
 * One step a phase: run to 100 ns after the strobe, read the output at the strobe and the
 * latched decisions, then set the input of this phase.
@@ -229,7 +230,26 @@ while k < count
     end
   end
 
-  * 1 mV staircase, where the first level beyond gives the threshold
+  * 1 mV staircase, where the first level beyond gives the threshold. A staircase that is
+  * beyond at its first level starts again 8 mV lower, up to four times: under mismatch the
+  * bisection's large input steps can read a threshold more than 10 mV high, which the
+  * staircase on a constant input does not confirm.
+  let restart = 0
+  if stage = 3
+    if beyond > 0
+      if steps = 0
+        if retries < 4
+          let restart = 1
+          let retries = retries + 1
+          let bottom = bottom - 8*unit_step
+        end
+      end
+    end
+  end
+  if restart > 0
+    let stage = 2
+    let moving = 0
+  end
   if stage = 3
     if beyond > 0
       if steps > 0
@@ -261,6 +281,7 @@ while k < count
     else
       let side = 1
       let sign = -1
+      let retries = 0
       let stage = 0
       let moving = 0
       let bottom = window_low

@@ -419,3 +419,172 @@ alone at ss_cold with its 30 mismatch samples
 sample finished, and the worst error was 12.98 mV (sample 26) against the 45 mV limit, with
 1.49 mV without mismatch. Samples 2 and 10, which had stopped in the sign-off run, read
 7.08 mV and 1.80 mV.
+
+Breakpoint grid of the channel decks
+------------------------------------
+
+The channel decks carried a corner every 0.25 ns for 15 ns after each clock edge, which cost
+about 1,700 s of ngspice for a channel_dc run in CI. Each candidate grid below ran channel_dc
+with ``signoff sim signoff/birca.toml channel_dc --corner C`` in a clone outside the project,
+beside other simulations, so the CPU seconds are those of a loaded machine. "Landed" is the
+tree of commit ba9403d (ota with 14 uA sinks, C3 floating outside the cyclic steps), whose CI
+run with the 0.25 ns grid read -1845 -1230 -615 0 615 1230 1845 at tt, ss_cold and ff_cold and
+-1844 at -0.45 V at ss_hot. "Present" is the ota with 24 uA sinks and C3 held at VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid, circuit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 1 ns to 20 ns, landed
+     - stopped at 18.505 us (8.4 ns after a clock edge), 102 s
+     - same codes, 909.5 s
+     - same codes, 903.8 s
+     - same codes, 973.6 s
+   * - 0.5 ns to 20 ns, landed
+     - same codes, 1072.2 s
+     -
+     -
+     -
+   * - 0.5 ns to 16 ns and 1 ns to 20 ns, landed
+     - same codes, 1016.6 s
+     - same codes, 1140.1 s
+     - same codes, 1181.6 s
+     - stopped at 77.504 us (7.2 ns after a clock edge), 558.1 s
+   * - 0.5 ns to 16 ns and 1 ns to 20 ns, present
+     - -1845 to 1845, 1322.7 s
+     - -1844 to 1844, 1336.8 s
+     - -1845 to 1845, 1324.1 s
+     - -1845 to 1845, 1355.7 s
+
+Mismatch samples (seeds 1 and 2 at 1.08 V on the typical process, ``--samples 2``) gave the
+following. On the landed tree, the nominal run read the reference codes with both grids (1,527.8
+s with 0.25 ns, 1,134.6 s with the new grid). Sample 1 read -1832 -1217 -603 12 626 1241 1855
+with 0.25 ns (1,527.3 s) and stopped with the new grid at 1.035 us, in the supply ramp and 35 ns
+after the first clock edge, outside both grids' windows. Sample 2 read -1836 -1221 -606 9 625
+1240 1855 with the new grid (1,318.5 s). Sample 2 with the 0.25 ns grid was stopped unfinished,
+to free the cores for the CI run. On the present tree with the new grid, the nominal run at 1.08
+V read the ideal codes (1,103.2 s) and sample 1 read -1836 -1222 -607 7 622 1236 1851 (1,115.8
+s), with the OTA input common mode between VCMI - 17.2 mV and VCMI + 56.0 mV.
+
+The channel decks now carry the last grid, which cuts a run by about a quarter and finished
+every run on the present tree. It does not rule out a stop, and neither did the 0.25 ns grid,
+which stopped the channel on the extracted core at ss_hot (section Channel simulation of
+``doc/design_notes.rst``): each grid tried stopped some run, mostly between 7 ns and 15 ns after
+a clock edge, where the strobe and the comparators' regeneration fall, and the new grid once in
+the supply ramp.
+
+One conversion read as waveforms
+--------------------------------
+
+A copy of the convert deck (0.2 V at tt, the present tree) saved the ota's inner nodes, the
+core's plates and the virtual grounds, and the figures below cover the 48 phases of the
+conversion. It read code 820 in 187.8 s of ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Booster outputs boost_n, boost_p
+     - 0.430 V to 0.478 V
+   * - NMOS cascode gate-source voltage
+     - 0.218 V to 0.280 V
+   * - NMOS cascode drain-source voltage
+     - 0.251 V to 0.542 V
+   * - PMOS cascode source-drain voltage
+     - 0.276 V to 0.541 V
+   * - Top sources, source-drain voltage
+     - 0.162 V to 0.204 V
+   * - OTA input common mode against VCMI
+     - -20.7 mV to +19.9 mV
+   * - Output common mode (VCM 0.6 V)
+     - 0.585 V to 0.626 V
+   * - C3 bottom plates in reset and counting
+     - 0.599 V to 0.601 V (VCM)
+
+Every cascode conducts through every phase, C3's plates sit at VCM until the first cyclic step,
+and both common modes stay well inside their budgets.
+
+Comparator threshold bench, former and present
+----------------------------------------------
+
+The present comp_threshold searches each threshold in 19 to 26 phases. Both benches ran three
+mismatch samples at ss_cold (seeds 1 to 3) on the same netlists, frozen before the ota change,
+beside a copy of the present bench with 0.25 mV steps as a reference. "c" marks a figure of the
+former bench that came from its 6 mV pass, because its 1 mV window did not hold the threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Bench
+     - th_high_mv
+     - th_low_mv
+     - error_mv
+     - cpu_s
+   * - 1
+     - former
+     - 121.459
+     - -115.109 c
+     - 9.891
+     - 437.4
+   * - 1
+     - present
+     - 121.590
+     - -116.787
+     - 8.213
+     - 150.2
+   * - 1
+     - 0.25 mV steps
+     - 121.646
+     - -117.182
+     - 7.818
+     - 206.0
+   * - 2
+     - former
+     - 129.827 c
+     - -123.970
+     - 4.827
+     - 399.7
+   * - 2
+     - present
+     - 133.488
+     - -123.399
+     - 8.488
+     - 151.9
+   * - 2
+     - 0.25 mV steps
+     - 132.909
+     - -123.652
+     - 7.909
+     - 175.5
+   * - 3
+     - former
+     - 128.183
+     - -121.079 c
+     - 3.921
+     - 448.4
+   * - 3
+     - present
+     - 127.406
+     - -119.658
+     - 5.342
+     - 138.9
+   * - 3
+     - 0.25 mV steps
+     - 127.748
+     - -119.149
+     - 5.851
+     - 145.6
+
+The present bench is within 0.58 mV of the reference on every figure. Against the former
+bench it is within 0.78 mV where the former read its 1 mV pass, and 1.4 mV to 3.7 mV off where
+it fell back to its 6 mV pass, so the 0.5 mV agreement with the former bench is not met on every
+figure. Without mismatch, on the present netlists, the four corners read 6.52 mV (tt), 5.27 mV
+(ss_hot), 1.16 mV (ss_cold) and 9.27 mV (ff_cold) in 116.5 s to 185.0 s, and the planted
+comparator fault left both comparators flipped below the search window at all four corners, so
+the row comparator_nominal had no figure and failed.
