@@ -142,6 +142,17 @@ came from its 1 mV pass, but 1.4 mV to 3.7 mV where its fine window missed the t
 0.25 mV steps), so the 0.5 mV agreement with it that was aimed for is not met on every figure.
 A run that stops or finds no threshold now prints no figure.
 
+**Decisions that depend on the last one.** The first whole CI run of the present tree gave no
+comparator_threshold figure in 22 of its 30 mismatch samples at ss_cold: each high staircase was
+already beyond at its first level. In sample 5 the high comparator decided below the threshold
+at an output of 149 mV during the bisection, above it at 160 mV, and then stayed above on every
+level down to 139 mV, where the staircase on a constant input finally crossed at 122.4 mV. At the
+same output level its decision thus followed the decision before, by up to about 27 mV in that
+sample. A staircase that is beyond at its first level now starts again 8 mV lower, up to four
+times, and nine runs at ss_cold (the nominal one and samples 1 to 8) then read 1.24 mV to 10.73
+mV. The threshold is read on a rising staircase, as the channel's counting mostly meets it, and
+the size of this history dependence is not yet a figure of any bench (``signoff/pending``).
+
 The notes below come from the first comparator, equal pairs on ladder taps at VCM +- Vref/8,
 which the ratioed cell replaced.
 

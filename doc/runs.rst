@@ -468,7 +468,8 @@ after the first clock edge, outside both grids' windows. Sample 2 read -1836 -12
 1240 1855 with the new grid (1,318.5 s). Sample 2 with the 0.25 ns grid was stopped unfinished,
 to free the cores for the CI run. On the present tree with the new grid, the nominal run at 1.08
 V read the ideal codes (1,103.2 s) and sample 1 read -1836 -1222 -607 7 622 1236 1851 (1,115.8
-s), with the OTA input common mode between VCMI - 17.2 mV and VCMI + 56.0 mV.
+s), with the OTA input common mode between VCMI - 17.2 mV and VCMI + 56.0 mV. Its sample 2 was
+stopped unfinished for the same reason.
 
 The channel decks now carry the last grid, which cuts a run by about a quarter and finished
 every run on the present tree. It does not rule out a stop, and neither did the 0.25 ns grid,

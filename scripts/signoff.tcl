@@ -5,8 +5,12 @@ source [file join $root lib measure.tcl]
 cd $root
 file mkdir build/logs
 
+# Logs of the simulations in a run folder: a deck's run.log beside its run.sp, and a command
+# bench's command.log
 proc run_logs {dir} {
-    set logs [glob -nocomplain -types f -directory $dir run.log]
+    set logs {}
+    if {[file exists [file join $dir run.sp]]} { lappend logs [file join $dir run.log] }
+    lappend logs {*}[glob -nocomplain -types f -directory $dir command.log]
     foreach sub [lsort [glob -nocomplain -types d -directory $dir *]] {
         lappend logs {*}[run_logs $sub]
     }
