@@ -73,6 +73,13 @@ with ff_cold the worst, and the present one 82.7 deg to 89.6 deg on the schemati
 extraction. Breaking the boost_n loop at the cascode gate instead read 77.10 deg against 77.07
 deg (a copy at tt, landed ota), so the figure does not depend on where the loop is broken.
 
+**The extracted cascode still turns off.** In the CI run of commit 92e42ee int_settle on the
+schematic kept the booster outputs at 0.35 V or more and the cascodes' gate-source voltage at
+138 mV or more at every corner. On the extracted ota and core the P-side booster fell to 64 mV
+and the cascode's gate-source voltage to -166 mV at ff_cold (-38 mV at tt, -25 mV at ss_cold),
+about 20 ns into the level step to -1, so the transient at that phase start carries more than
+the 4 uA of margin into fold_p there. Which extracted coupling drives it is not found yet.
+
 Comparator
 ----------
 

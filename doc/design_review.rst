@@ -259,8 +259,10 @@ fresh clone with each bench's ngspice CPU).
        120 um / 1 um and NMOS cascodes of 30 um, which keep the gain at 71 dB or more.
      - int_settle prints ``boost_min_v`` and ``cascode_vgs_min_v`` over its five cases,
        including a cyclic step with d = +1 from 0.25 V (``settle_cyclic_high_ns``), at every
-       corner on the schematic (birca.toml) and the extraction (integrator_core.toml).
-       ota_gain in both configurations.
+       corner on the schematic (birca.toml) and the extraction (integrator_core.toml), and
+       ota_gain in both configurations. The schematic keeps every cascode on (boosters at
+       0.35 V or more). The extraction still turns the P-side cascode off for a moment in the
+       level step to -1 at tt, ss_cold and ff_cold (``signoff/pending``).
    * - R16
      - C3's bottom plates floated through reset and counting and landed on the outputs at the
        first cyclic step, which pulled the OTA input common mode to 0.096 V against VCMI
