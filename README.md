@@ -42,45 +42,54 @@ capacitors of a pair drops out of the differential transfer.
 
 Limits are the specification's, and rows that are not met stand in `signoff/pending` with their
 reasons. Nothing is from the model yet. The rows of `signoff/birca.toml` simulate the schematics
-with their estimated wire loads. The drawn ota and integrator core are judged in
+with their estimated wire loads. The drawn ota and integrator core are simulated in
 `signoff/integrator_core.toml` on their extracted layout (capacitance only), with the bias cell,
-clock generator and comparators from their schematics; signoff files those rows as ROW/schematic
-items, because it counts a row as extracted only when every cell of its bench is drawn, and the
-rows themselves stand in `signoff/pending` with a 'tool:' reason.
+clock generator and comparators from their schematics. signoff files those rows as ROW/schematic
+items, because it judges a row as extracted only once every cell of its bench is drawn, and the
+rows themselves stand in `signoff/pending` with that reason.
 
-The figures below are from the runs named in the last column, on the present design (the ota
-with its 20 uA tail). "CI" is the whole `.ci/run` on a fresh clone of commit daac13e, which ran
-beside `make yield`: its integrator_core.toml ended in SIGNOFF OPEN, and the figures of its
-birca.toml runs are read from their logs, because that run had not ended when this was written.
-In it, int_loop's settling run stopped at ss_hot; the deck now has the breakpoint grid of the
-other clocked benches, and `signoff sim signoff/birca.toml int_loop --corner C` on commit
-5b97e54 read the figures below at all four corners.
+"CI" is the whole `.ci/run` on a fresh clone of commit 92e42ee with an empty HOME: it passed in
+2,004 s of wall time on 8 cores, with birca.toml and integrator_core.toml in SIGNOFF OPEN and
+about 14,700 s of ngspice CPU between them. The commits after it change only documents, open
+items and the CPU table that `make test` prints.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
 | transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | CI, channel_dc |
-| transfer_error | 0.833 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
-| power | 64.8 uW (41.1 uW to 81.0 uW over the corners) | at most 120 uW | tt | schematic | CI, channel_dc |
-| ota_gain | 75.93 dB on the schematic, 75.89 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
-| settling, core_settling | 339.3 ns, the level step to -1 (302.7 ns to 339.3 ns over the corners) | at most 350 ns | ss_hot | extracted core | CI, integrator_core.toml |
-| settling | 330.1 ns (295.4 ns to 330.1 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
-| cyclic_settling (project row) | 339.8 ns on the schematic (152.2 ns to 339.8 ns); 380.8 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
-| phase_margin | 83.12 deg on the schematic, 83.95 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | int_loop on 5b97e54; CI, integrator_core.toml |
-| cm_phase_margin | 87.49 deg on the schematic, 86.67 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | int_loop on 5b97e54; CI, integrator_core.toml |
+| transfer_error | 0.333 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
+| power | 89.6 uW (56.7 uW to 111.0 uW over the corners) | at most 120 uW | tt | schematic | CI, channel_dc |
+| ota_gain | 71.07 dB on the schematic, 71.06 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
+| settling | 330.2 ns (289.8 ns to 330.2 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
+| core_settling | 346.5 ns (311.6 ns to 346.5 ns) | at most 350 ns | ss_cold | extracted core | CI, integrator_core.toml |
+| cyclic_settling (project row) | 327.0 ns on the schematic (125.2 ns to 327.0 ns); 380.6 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
+| phase_margin | 86.27 deg on the schematic, 86.45 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
+| cm_phase_margin | 78.19 deg on the schematic, 81.69 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
+| booster_phase_margin (project row) | 82.71 deg on the schematic, 83.30 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, ota_loops in both configurations |
 | bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | CI, bias_startup |
-| comparator_threshold | 14.20 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | CI, comp_threshold |
+| comparator_threshold | 10.73 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | CI, comp_threshold |
+| comparator_nominal (project row) | 9.26 mV (1.24 mV to 9.26 mV) | at most 15 mV | ff_cold | schematic | CI, comp_threshold |
 | sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | CI, cs_mismatch |
 | sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
 | sequencer_bench, sequencer_reset, flow rows | not built | | | | |
 
-The drawn core passes the kit's KLayout DRC deck and LVS, with 98,011 um2 for the core and
-17,120 um2 for the ota and 3.97 pF of extracted wiring capacitance in the core, and lvs catches
-its planted fault (`tests/faults/core_c2_virtual_ground.patch`). Its picture is
-`doc/integrator_core_layout.png` (`make layout-png`). The extracted core's cyclic step gains
-2.011 to 2.016 against 1.9996 on the schematic (`signoff/pending`). A channel_dc run takes
-1,650 s to 1,710 s of ngspice CPU for its eight conversions in CI, against 60 s a conversion
-in the budget. The crossed corners, the clock generator's order at every corner, the OTA under
-mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
+Beside the rows, the same CI run printed these figures.
+
+| Figure | Value | Source |
+|---|---|---|
+| Lowest booster output over int_settle's cases | 0.352 V to 0.493 V on the schematic; 64 mV at ff_cold on the extraction (open) | CI, int_settle in both configurations |
+| OTA input common mode against VCMI over seven conversions | -24.2 mV to +41.2 mV | CI, channel_dc at every corner |
+| Gain at VCM +- 0.21 V on each output | 66.4 dB at ss_hot, 70.7 dB to 74.8 dB elsewhere, both netlists | CI, ota_ac |
+| Held output common mode of ota_ac | within 7.6 mV of VCM at every corner on both netlists | CI, ota_ac |
+| ngspice CPU of a channel_dc run | 836 s to 861 s for eight conversions | CI, channel_dc |
+| ngspice CPU of a comp_threshold sample | 89 s to 157 s | CI, comp_threshold |
+
+The drawn core passes the kit's KLayout DRC deck and LVS, with 104,270 um2 for the core and
+18,752 um2 for the ota, and lvs catches its planted fault
+(`tests/faults/core_c2_virtual_ground.patch`). The planted comparator fault
+(`tests/faults/comparator_half_reference_pair.patch`) is caught through comparator_nominal. The
+layout's picture is `doc/integrator_core_layout.png` (`make layout-png`). The breakpoint grid,
+one conversion read as waveforms, the crossed corners, the clock generator's order at every
+corner, the OTA under mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
 
 ## Setting up
 
