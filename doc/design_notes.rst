@@ -316,16 +316,17 @@ expects. In channel_dc the OTA input common mode then stays between VCMI - 24.2 
 41.2 mV over the seven conversions at all four corners.
 
 **Cyclic steps after the cascode repair.** With the sinks above the tail the booster doublet is
-gone, and on the schematic the cyclic step with d = 0 settles in 125.8 ns (ff_cold) to 287.7 ns
-(ss_cold), against 339.8 ns at ss_cold before. The step with d = +1 from 0.25 V is now the slower
-one at ss_cold, 325.4 ns. On the extraction at ss_cold it reads 380.6 ns: the output common mode
-dips about 35 mV at the step and recovers with a time constant near 60 ns, and the extracted
-OUTP carries 234 fF of wiring against 186 fF on OUTN, so part of that recovery shows in the
-differential output. The counting cases on the extraction read 346.5 ns at ss_cold, where the
-sensor's error 350 ns into the phase is 185 uV against 130 uV on the schematic: its recovery from
-the flip kick decays with 49 ns there against 46 ns. The landed ota had read 302.7 ns for the same
-case on its extraction, because the cascodes that turned off made the virtual grounds' common
-mode swing by about 90 mV and that swing happened to speed up the sensor's recovery.
+gone. In the CI run of commit 92e42ee the cyclic step with d = 0 settles on the schematic in
+125.2 ns (ff_cold) to 288.2 ns (ss_cold), against 339.8 ns at ss_cold before, and the step with
+d = +1 from 0.25 V is now the slower one at ss_cold, 327.0 ns. On the extraction at ss_cold it
+reads 380.6 ns: the output common mode dips about 35 mV at the step and recovers with a time
+constant near 60 ns, and the extracted OUTP carries 234 fF of wiring against 186 fF on OUTN, so
+part of that recovery shows in the differential output. The counting cases on the extraction
+read 346.5 ns at ss_cold, where the sensor's error 350 ns into the phase is 185 uV against 130
+uV on the schematic: its recovery from the flip kick decays with 49 ns there against 46 ns. The
+landed ota had read 302.7 ns for the same case on its extraction, because the cascodes that
+turned off made the virtual grounds' common mode swing by about 90 mV and that swing happened to
+speed up the sensor's recovery.
 
 **The integrator loop oscillated near 60 MHz.** In the first channel runs the outputs rang at
 about 70 MHz with 100 mV of amplitude, in reset and in counting, from the supply ramp on. The

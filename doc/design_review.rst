@@ -215,8 +215,8 @@ corners and the channel simulated at the typical corner.
        the three. ``settle_cyclic_ns`` (the worse of the cyclic steps with d = 0 and d = +1) is
        held to the same limit by the project's row cyclic_settling, in birca.toml on the
        schematic and in integrator_core.toml on the extracted core. With the sinks above the
-       tail the schematic reads 325.4 ns at ss_cold; the extracted core misses there with
-       380.6 ns (``signoff/pending``).
+       tail the schematic reads 327.0 ns at ss_cold; the extracted core misses there with
+       380.6 ns (CI run of commit 92e42ee, ``signoff/pending``).
    * - R13
      - The order margin at the phase boundary was 0.27 ns at ff_cold.
      - serious
