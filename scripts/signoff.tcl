@@ -22,10 +22,13 @@ proc cpu_table {config} {
     set dir build/signoff/[file rootname [file tail $config]]
     set total 0.0
     foreach log [run_logs $dir] {
-        set handle [open $log]
+        set name [string range [file dirname $log] [string length $dir/] end]
+        if {[catch {open $log} handle]} {
+            puts [format "  %-60s no log" $name]
+            continue
+        }
         set text [read $handle]
         close $handle
-        set name [string range [file dirname $log] [string length $dir/] end]
         if {[catch {measure::cpu_seconds $text} seconds]} {
             puts [format "  %-60s no cpu seconds (%s)" $name $seconds]
             continue
