@@ -78,7 +78,15 @@ schematic kept the booster outputs at 0.35 V or more and the cascodes' gate-sour
 138 mV or more at every corner. On the extracted ota and core the P-side booster fell to 64 mV
 and the cascode's gate-source voltage to -166 mV at ff_cold (-38 mV at tt, -25 mV at ss_cold),
 about 20 ns into the level step to -1, so the transient at that phase start carries more than
-the 4 uA of margin into fold_p there. Which extracted coupling drives it is not found yet.
+the 4 uA of margin into fold_p there. A copy of that case at ff_cold (the CI run's extracted
+deck, waveforms saved) shows how. XP - XN jumps to +220 mV within 2 ns of the phase start, the
+tail node falls 62 mV in those 2 ns, and the tail's capacitance discharges into the pair on top
+of the 20 uA tail, so fold_p rises 130 mV. The cascode's gate-source voltage is below 0.1 V from
+2.9 ns to 27.6 ns and negative from about 5 ns to 21 ns, boost_p falls to 65 mV, and fold_p then
+undershoots to 30 mV at 35 ns before the booster recovers near 80 ns. The schematic's step at
+the same phase start is smaller, because the extracted virtual grounds carry more wiring (R17).
+A clamp on the booster outputs, a smaller step on the virtual grounds from the compact layout,
+or less capacitance on the tail node are the levers left.
 
 Comparator
 ----------
