@@ -83,10 +83,11 @@ deck, waveforms saved) shows how. XP - XN jumps to +220 mV within 2 ns of the ph
 tail node falls 62 mV in those 2 ns, and the tail's capacitance discharges into the pair on top
 of the 20 uA tail, so fold_p rises 130 mV. The cascode's gate-source voltage is below 0.1 V from
 2.9 ns to 27.6 ns and negative from about 5 ns to 21 ns, boost_p falls to 65 mV, and fold_p then
-undershoots to 30 mV at 35 ns before the booster recovers near 80 ns. The schematic's step at
-the same phase start is smaller, because the extracted virtual grounds carry more wiring (R17).
-A clamp on the booster outputs, a smaller step on the virtual grounds from the compact layout,
-or less capacitance on the tail node are the levers left.
+undershoots to 30 mV at 35 ns before the booster recovers near 80 ns. The same case on the
+schematic keeps 138 mV, and its waveforms were not saved, so how much of the difference is the
+extracted virtual grounds' wiring (R17) is not measured. A clamp on the booster outputs, a
+smaller step on the virtual grounds from the compact layout, or less capacitance on the tail
+node are the levers left.
 
 Comparator
 ----------
