@@ -87,7 +87,11 @@ undershoots to 30 mV at 35 ns before the booster recovers near 80 ns. The same c
 schematic keeps 138 mV, and its waveforms were not saved, so how much of the difference is the
 extracted virtual grounds' wiring (R17) is not measured. A clamp on the booster outputs, a
 smaller step on the virtual grounds from the compact layout, or less capacitance on the tail
-node are the levers left.
+node are the levers left. In a copy of the tree with sinks of 28 uA (fourteen units) and tops of
+18 uA, drawn and extracted by the same script, int_settle on the extraction kept the cascodes on
+(lowest gate-source voltage 88 mV at ff_cold and 144 mV at tt, boosters at 0.31 V and 0.38 V),
+but ota_ac on the extracted ota read 68.5 dB at ss_hot against the 70 dB aimed at, so that copy
+was not taken.
 
 Comparator
 ----------
