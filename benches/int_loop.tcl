@@ -79,11 +79,9 @@ let cm_phase_margin_deg = 180 + angle_cm
 let ugf_cm_mhz = ugf_cm/1e6
 print cm_phase_margin_deg ugf_cm_mhz
 [loop::cpu_control]"
-sim::write [file join $dir loop.sp] [loop::counting_deck "int_loop small-signal loop gains" $fixture $state $cmnet $control]
-set log [sim::ngspice [file join $dir loop.sp]]
-if {[string match "*Transient op started*" $log]} { error "the operating point came from ngspice's transient fallback" }
+set log [loop::run_counting [file join $dir loop.sp] [loop::counting_deck "int_loop small-signal loop gains" $fixture $state $cmnet $control]]
 set result [measure::figures $log]
 foreach name {phase_margin_deg cm_phase_margin_deg ugf_dm_mhz ugf_cm_mhz out_cm_error_mv sense_shift_mv} {
     puts "$name = [format %.3f [measure::number $result $name]]"
 }
-puts "cpu_s = [format %.1f [expr {[measure::number [measure::figures $settle_log] cpu_s] + [measure::number $result cpu_s]}]]"
+puts "cpu_s = [format %.1f [measure::cpu_seconds $settle_log\n$log]]"

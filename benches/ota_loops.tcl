@@ -56,9 +56,7 @@ alterparam iac_$name = 0
 }
 append control \n[loop::cpu_control]
 set deck [file join $dir loops.sp]
-sim::write $deck [loop::counting_deck "ota_loops booster loop gains" $fixture $state $cmnet $control]
-set log [sim::ngspice $deck]
-if {[string match "*Transient op started*" $log]} { error "the operating point came from ngspice's transient fallback" }
+set log [loop::run_counting $deck [loop::counting_deck "ota_loops booster loop gains" $fixture $state $cmnet $control]]
 set point [measure::figures $log]
 foreach name {out_cm_error_mv sense_shift_mv} {
     puts "$name = [format %.3f [measure::number $point $name]]"
@@ -84,4 +82,4 @@ dict for {name probe} $probes {
 lassign [loop::worst $margins] worst margin
 puts "booster_pm_deg = [format %.2f $margin]"
 puts "worst booster loop: $worst"
-puts "cpu_s = [format %.1f [expr {[measure::number [measure::figures $settle_log] cpu_s] + [measure::number $point cpu_s]}]]"
+puts "cpu_s = [format %.1f [measure::cpu_seconds $settle_log\n$log]]"

@@ -316,6 +316,15 @@ $control
 "
 }
 
+# Write and run a counting deck. Its operating point must come from Newton, gmin or source
+# stepping, because ngspice's transient fallback can leave the latches and floating nodes anywhere.
+proc loop::run_counting {path deck} {
+    sim::write $path $deck
+    set log [sim::ngspice $path]
+    if {[string match "*Transient op started*" $log]} { error "the operating point came from ngspice's transient fallback" }
+    return $log
+}
+
 # Frequencies and the two injections' loop gains tv and ti from a wrdata file
 # written with wr_singlescale and wr_vecnames
 proc loop::read_injections {path} {

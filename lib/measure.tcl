@@ -68,7 +68,6 @@ proc measure::largest_shift {codes other} {
     return [expr {double($worst)}]
 }
 
-
 # ngspice CPU seconds that a run log reports: the sum of its cpu_s and cpu_NAME_s lines
 proc measure::cpu_seconds {text} {
     set total 0.0
