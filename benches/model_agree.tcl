@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# The model with its noise off against the transistor channel at channel_dc's seven inputs
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {measure sim model} { source [file join $root lib $library.tcl] }
+
+set dir $env(SIGNOFF_DIR)
+sim::write [file join $dir cells.spice] [sim::signoff_netlist]
+
+# the channel, with the project's path filled in, runs beside the block simulations
+proc local_copy {root path} {
+    set text [model::read_file [file join $root $path]]
+    return [string map [list {$ROOT/spice/channel.spice} channel.spice {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root] $text]
+}
+sim::write [file join $dir channel.spice] [local_copy $root spice/channel.spice]
+sim::write [file join $dir channel_fixture.spice] [local_copy $root benches/channel_fixture.spice]
+set stimulus [join [lrange [split [local_copy $root benches/channel_dc.sp] \n] 1 end] \n]
+sim::write [file join $dir channel.sp] "* model_agree: the transistor channel
+.include \"$env(SIGNOFF_HEADER)\"
+.include \"cells.spice\"
+$stimulus"
+set channel [open "|sh -c {cd '$dir' && ngspice -b channel.sp > channel.log 2>&1; echo \$? > channel.rc}" r]
+
+lassign [model::parameters $dir] parameters cpu
+dict set parameters KTC_NOISE_V 0.0
+dict set parameters OTA_NOISE_V 0.0
+dict set parameters CYCLIC_NOISE_V 0.0
+model::print_parameters $parameters
+
+close $channel
+set text [model::read_file [file join $dir channel.log]]
+set status [string trim [model::read_file [file join $dir channel.rc]]]
+set problems [sim::errors $text]
+if {$status ne "0" || [llength $problems]} { error "the channel failed: exit $status [lrange $problems 0 3]" }
+set figures [measure::figures $text]
+set inputs [measure::series $figures vin 7]
+set channel_codes [measure::series $figures code 7]
+set cpu [expr {$cpu + [measure::cpu_seconds $text]}]
+
+set model_codes [model::run $dir $parameters [concat dc $inputs]]
+puts "channel codes: $channel_codes"
+puts "model codes: $model_codes"
+puts "difference_lsb = [format %.1f [measure::largest_shift $channel_codes $model_codes]]"
+puts "cpu_s = [format %.1f $cpu]"
