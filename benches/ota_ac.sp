@@ -1,4 +1,4 @@
-* ota_ac: OTA DC gain with its switched-capacitor CMFB settled
+* ota_ac: OTA DC gain and input-referred noise with its switched-capacitor CMFB settled
 
 .param coarse={vdd-0.45} fine=0 rhold=1e12
 .param vhold={coarse+fine*1e-6}
@@ -16,7 +16,7 @@ Xdut VDD 0 INP INN OUTP OUTN VCM IB P1 P1B P2 P2B ota
 Vdd VDD 0 {vdd}
 Xbias VDD 0 IB VCMI bias
 Vcm vcm_src 0 {vdd/2}
-Rcm vcm_src VCM 100
+Rcm vcm_src VCM 100 noisy=0
 Ccm VCM 0 10p
 
 * Inputs at VCMI, split by the servo. The servo holds the differential output at its
@@ -30,14 +30,14 @@ Ediff diff 0 OUTP OUTN 1
 Vdiff diff_ref 0 pwl(0 {sign*swing} {swing_pos_at} {sign*swing} {swing_pos_at+gap} {swing}
 + {swing_neg_at} {swing} {swing_neg_at+gap} {-swing})
 Eservo servo_src 0 diff_ref diff {servo_gain}
-Rservo servo_src servo 1meg
+Rservo servo_src servo 1meg noisy=0
 Cservo servo 0 {servo_c}
 Einp inp_src VCMI servo 0 0.5
 Einn inn_src VCMI servo 0 -0.5
 Vinp inp_ac inp_src dc 0 ac {acd}
 Vinn inn_ac inn_src dc 0 ac {acd} 180
-Rinp inp_ac INP 1k
-Rinn inn_ac INN 1k
+Rinp inp_ac INP 1k noisy=0
+Rinn inn_ac INN 1k noisy=0
 
 * Clock phases; pulsed=0 holds P1 asserted for the small-signal runs. The transient starts
 * in P1, because an operating point taken in the gap, with every CMFB capacitor floating,
@@ -46,10 +46,10 @@ Vp1 p1_src 0 pulse({vdd} {(1-pulsed)*vdd} {phase-edge} {edge} {edge} {phase+gap}
 Vp1b p1b_src 0 pulse(0 {pulsed*vdd} {phase-edge} {edge} {edge} {phase+gap} {period})
 Vp2 p2_src 0 pulse(0 {pulsed*vdd} {phase+gap} {edge} {edge} {phase-gap-2*edge} {period})
 Vp2b p2b_src 0 pulse({vdd} {(1-pulsed)*vdd} {phase+gap} {edge} {edge} {phase-gap-2*edge} {period})
-Rp1 p1_src P1 200
-Rp1b p1b_src P1B 200
-Rp2 p2_src P2 200
-Rp2b p2b_src P2B 200
+Rp1 p1_src P1 200 noisy=0
+Rp1b p1b_src P1B 200 noisy=0
+Rp2 p2_src P2 200 noisy=0
+Rp2b p2b_src P2B 200 noisy=0
 
 * integrator load: next stage and the feedback capacitors towards the virtual ground
 Clp OUTP 0 {cload}
@@ -58,15 +58,15 @@ Cfp OUTP vgp {cfb}
 Cfn OUTN vgn {cfb}
 Cvp vgp 0 {cvg}
 Cvn vgn 0 {cvg}
-Rvp vgp 0 1g
-Rvn vgn 0 1g
+Rvp vgp 0 1g noisy=0
+Rvn vgn 0 1g noisy=0
 
 * Hold of the CMFB sense node, open (1e12) while the CMFB settles. In the small-signal runs
 * 6.8 Mohm with about 0.32 pF on the node puts the hold pole near 73 kHz, two decades below
 * the 7 MHz to 8 MHz common-mode crossover. The node has no DC path of its own, so the
 * clocked transient starts from an operating point with the node set by .ic.
 Vhold hold 0 dc {vhold} ac {acg}
-Rhold hold xdut.cmfb {rhold}
+Rhold hold xdut.cmfb {rhold} noisy=0
 .ic v(xdut.cmfb)={vdd-0.45}
 
 * probes for gm and for the common-mode loop, inert unless their parameters are set
@@ -246,6 +246,36 @@ let gain = v(OUTP) - v(OUTN)
 meas ac gain_low_db find vdb(gain) at=1
 let dc_gain_db = gain_low_db
 echo "dc_gain_db = $&dc_gain_db"
+
+* Input-referred noise at the same held point. Vinp and Vinn carry 0.5 V each in antiphase,
+* which makes ngspice refer the noise to the differential input. Every bench resistor has
+* noisy=0 to keep it out of the figure. Under the .save list the noise analysis writes
+* nothing, hence save all. ngspice refuses .noise with option KLU, so the deck must keep the
+* default solver.
+save all
+noise v(OUTP,OUTN) Vinp dec 20 12.5 50k
+setplot previous
+
+* ngspice's inoise_total takes the gain at the upper end of each step for both ends and reads
+* 1.6% high at 20 points a decade. The spectrum is integrated by the trapezoid rule instead,
+* and read at 40 kHz and 20 kHz by linear interpolation.
+let noise_power = integ(inoise_spectrum * inoise_spectrum)
+let upper = floor(mean(frequency lt 40e3) * length(frequency) + 0.5)
+let lower = upper - 1
+let weight = (40e3 - frequency[lower]) / (frequency[upper] - frequency[lower])
+let noise_uv = sqrt(noise_power[lower] + weight * (noise_power[upper] - noise_power[lower])) * 1e6
+let upper = floor(mean(frequency lt 20e3) * length(frequency) + 0.5)
+let lower = upper - 1
+let weight = (20e3 - frequency[lower]) / (frequency[upper] - frequency[lower])
+let noise_density = inoise_spectrum[lower] + weight * (inoise_spectrum[upper] - inoise_spectrum[lower])
+let noise_density_nv = noise_density * 1e9
+if (noise_uv > 0) & (noise_density_nv > 0)
+  echo "noise_uv = $&noise_uv"
+  echo "noise_density_nv = $&noise_density_nv"
+else
+  echo "Error: no input-referred noise: noise_uv $&noise_uv, noise_density_nv $&noise_density_nv"
+  quit
+end
 
 * input-pair gm from the short-circuit output current
 alterparam cshort = 1

@@ -182,3 +182,26 @@ proc model::print_parameters {parameters} {
         puts "[string tolower $name] = $value"
     }
 }
+
+# Parameters back from a model_params.svh that model::write_parameters wrote
+proc model::read_parameters {path} {
+    set parameters [dict create]
+    foreach line [split [model::read_file $path] \n] {
+        if {[string match //* $line] || [string trim $line] eq ""} continue
+        if {![regexp {^localparam (real|int) (\w+) = (\S+);$} $line -> type name value]} {
+            error "unreadable line in $path: $line"
+        }
+        dict set parameters $name $value
+    }
+    if {![dict size $parameters]} { error "$path holds no parameter" }
+    return $parameters
+}
+
+# The run folder of a one-corner signoff sim of a model bench
+proc model::signoff_run {bench corner out} {
+    variable root
+    exec signoff sim [file join $root signoff birca.toml] $bench --corner $corner -j 1 --out $out >@stdout 2>@stderr
+    set dir [file join $out spec $bench $corner]
+    if {![file exists [file join $dir model_params.svh]]} { error "$bench at $corner left no model parameters in $dir" }
+    return $dir
+}

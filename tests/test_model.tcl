@@ -55,3 +55,16 @@ test model_unknown_stimulus {
     file mkdir $dir
     catch {model::run $dir [ideal_parameters] {ramp 0 1}}
 } 1
+
+test model_parameters_round_trip {
+    set dir [file join $::scratch model_round_trip]
+    file mkdir $dir
+    model::write_parameters $dir [dict create GAIN_DB 71.5 SEED 3]
+    model::read_parameters [file join $dir model_params.svh]
+} {GAIN_DB 71.5 SEED 3}
+
+test model_parameters_garbled_file {
+    set path [file join $::scratch model_garbled.svh]
+    sim::write $path "localparam real GAIN_DB = ;\n"
+    catch {model::read_parameters $path}
+} 1
