@@ -1,7 +1,7 @@
 # BIRCA: every run is a Tcl script behind a target
 TCLSH ?= tclsh
 
-.PHONY: all netlists rtl layout layout-png convert test unit signoff overrange comparator-nominal yield crossed clean
+.PHONY: all netlists rtl layout layout-png convert test unit signoff overrange comparator-nominal yield crossed model spectrum flow clean
 
 all: netlists rtl layout
 
@@ -37,6 +37,17 @@ yield: all
 
 crossed: all
 	$(TCLSH) scripts/crossed.tcl
+
+# doc/plots/transfer.png and settling.png, committed with this generator
+model: all
+	$(TCLSH) scripts/model.tcl
+
+# doc/plots/spectrum.png, committed with this generator, and the noise terms at ss_hot
+spectrum: all
+	$(TCLSH) scripts/spectrum.tcl
+
+flow: rtl
+	$(TCLSH) scripts/flow.tcl
 
 comparator-nominal: netlists
 	$(TCLSH) scripts/comparator_nominal.tcl

@@ -37,7 +37,10 @@ set channel_codes [measure::series $figures code 7]
 set cpu [expr {$cpu + [measure::cpu_seconds $text]}]
 
 set model_codes [model::run $dir $parameters [concat dc $inputs]]
-puts "channel codes: $channel_codes"
-puts "model codes: $model_codes"
+foreach input $inputs channel_code $channel_codes model_code $model_codes index {1 2 3 4 5 6 7} {
+    puts "vin$index = $input"
+    puts "channel_code$index = $channel_code"
+    puts "model_code$index = $model_code"
+}
 puts "difference_lsb = [format %.1f [measure::largest_shift $channel_codes $model_codes]]"
 puts "cpu_s = [format %.1f $cpu]"

@@ -32,9 +32,10 @@ Serious findings
        CODE reads -2048 at +0.5 V.
      - serious
      - The raw word has 18 bits and CODE is clamped to -2048 and +2047.
-     - ``make overrange`` on transistors at +-0.55 V. The unit test of the sequencer
-       (``tests/test_sequencer.tcl``) covers +-0.5 V, +0.55 V and -0.75 V in Icarus. The
-       sequencer bench around the model comes with the model.
+     - ``make overrange`` on transistors at +-0.55 V. logic_bench (row sequencer_bench)
+       converts +-0.5 V, +-0.55 V and +-0.75 V through the real sequencer around the model and
+       expects the end-of-scale codes, and the planted fault
+       ``tests/faults/sequencer_code_wraps.patch`` (the clamp taken out) is aimed at it.
    * - R3
      - Decisions change up to 15 ns after the strobe, so a count that reads on the strobe edge
        can take a level that the switches did not use, an error of 64 LSB.
@@ -42,7 +43,9 @@ Serious findings
      - CLKO rises at the start of the gap and STB about 5 ns later, so the sequencer reads
        the held decision before the strobe replaces it.
      - channel_dc prints ``clko_lead_ns`` and ``order_margin_ns`` at every corner, ff_cold
-       and ss_cold included. The delay sweep from 0 to 400 ns comes with the sequencer bench.
+       and ss_cold included. logic_bench runs five channels of the model side by side, with
+       comparator decision delays of 0, 100, 200, 300 and 400 ns, and checks every code
+       against the ideal conversion.
    * - R4
      - A 0.5 V step through the 20 kOhm sensor network needs 357 ns by itself, so the
        settling bench would measure the source and not the integrator.
@@ -57,7 +60,8 @@ Serious findings
      - serious
      - Cu is 296 fF (14 um square), the input pair's gm is well above 120 uS, and the model
        takes 4kT/C per phase from the netlist.
-     - model_sndr at ss_hot with and without the kT/C term, which comes with the model.
+     - ``make spectrum`` reruns the model with model_sndr's parameters at ss_hot with the
+       kT/C term taken out (``doc/runs.rst``).
    * - R6
      - Ten channel runs at 12 minutes each would take CI past 30 minutes.
      - serious
@@ -97,7 +101,8 @@ Minor findings
      - RST_N released on a CLKO edge races in Icarus and is a recovery path in the flow.
      - minor
      - RST_N is synchronised by two flip-flops.
-     - The reset test in Icarus comes with the logic rows.
+     - logic_reset (row sequencer_reset) counts unknown output bits in Icarus during and
+       after reset, and the flow (logic_flow) times the synchroniser.
    * - M3
      - Reset switches that open after the input switches leave their charge in the first
        sample.
@@ -108,7 +113,8 @@ Minor findings
      - channel_dc.power_uw cannot include the sequencer, which draws nothing in d_cosim.
      - minor
      - The transistors are budgeted at 80 uW. The sequencer's power comes from the flow.
-     - channel_dc prints ``power_uw`` for the transistors. The flow comes with the logic rows.
+     - channel_dc prints ``power_uw`` for the transistors, and logic_flow prints the
+       sequencer's ``power_uw`` from the routed design. The datasheet adds the two.
    * - M5
      - Rounding after the endpoint fit reaches 0.83 LSB at an inner input.
      - minor
@@ -118,7 +124,8 @@ Minor findings
      - An undecided comparator keeps its last decision rather than falling back to level 0.
      - minor
      - The plan says so. Either level next to the threshold is valid under RSD.
-     - The sequencer bench's delay sweep, which comes with the model.
+     - The model's comparators keep their decision until a new one arrives, as the SR latch
+       does, and logic_bench sweeps the decision delay from 0 to 400 ns.
 
 Second review
 -------------
@@ -202,8 +209,9 @@ corners and the channel simulated at the typical corner.
        between XP and XN.
      - serious
      - The model counts the OTA's noise twice, from .noise up to about 40 kHz.
-     - model_sndr at ss_hot with the OTA noise term on and off, which comes with the model
-       (``signoff/pending``).
+     - ``make spectrum`` reruns the model with model_sndr's parameters at ss_hot with the
+       OTA noise term taken out (``doc/runs.rst``). ota_ac prints the OTA's input noise
+       (``noise_uv``, 12.5 Hz to 40 kHz), which the model doubles through the offset term.
    * - R12
      - The VCM feedback level passes two mid-rail transmission gates of 54 kOhm each at
        ss_cold, 73 ns with C1 in a cyclic step.

@@ -10,8 +10,8 @@ proc plot::quote {text} {
 
 # Write path (a PNG of about 640 x 400) and its gnuplot script beside it.
 # Each series is {label data_file columns style}, with columns such as 2:3 and style
-# lines, points or linespoints. The x axis is linear or log.
-proc plot::png {path title xlabel ylabel series {xaxis linear}} {
+# lines, points or linespoints. The x axis is linear or log; yrange, where given, is {low high}.
+proc plot::png {path title xlabel ylabel series {xaxis linear} {yrange {}}} {
     variable program
     file delete -force $path
     if {$xaxis ni {linear log}} { error "x axis must be linear or log, not $xaxis" }
@@ -38,6 +38,12 @@ proc plot::png {path title xlabel ylabel series {xaxis linear}} {
         "set grid" \
         "set key top right"]
     if {$xaxis eq "log"} { lappend lines "set logscale x" }
+    if {[llength $yrange]} {
+        if {[llength $yrange] != 2 || ![string is double -strict [lindex $yrange 0]] || ![string is double -strict [lindex $yrange 1]]} {
+            error "y range must be two numbers, not $yrange"
+        }
+        lappend lines "set yrange \[[lindex $yrange 0]:[lindex $yrange 1]\]"
+    }
     lappend lines "plot [join $clauses ", \\\n     "]" "unset output"
     set script [file rootname $path].gp
     set handle [open $script w]

@@ -54,3 +54,16 @@ test plot_missing_program_fails {
     set plot::program gnuplot
     list $status $message [file exists $path]
 } {1 {nokit is not installed} 0}
+
+test plot_garbled_yrange {
+    catch {plot::png [file join $plot_dir yrange.png] t x y [list [list a $plot_data 1:2 lines]] linear {low 1}}
+} 1
+
+test plot_yrange_written {
+    set path [file join $plot_dir yrange.png]
+    plot::png $path t x y [list [list a $plot_data 1:2 lines]] linear {-5 5}
+    set handle [open [file rootname $path].gp]
+    set script [read $handle]
+    close $handle
+    list [png_signature $path] [string match {*set yrange \[-5:5\]*} $script]
+} {1 1}
