@@ -593,3 +593,43 @@ run passed:
 - cs_mismatch stopped at once: ``mismatch::pairs`` names the capacitors XCIA and XCRA, which the
   flat extraction calls by number, so the bench must find them by their nodes, as
   ``loop::break_flat`` does for the ota's gates.
+
+Model and sequencer
+-------------------
+
+The real-number model (``model/channel_model.sv``) follows the charge balance of the floating
+integrator phase by phase. With the virtual ground at Vos - V/A, the flipped floating
+capacitors bring
+
+    V[p] (Cf + (Cf + Cp - Cs,all)/A) = V[p-1] (Cf + (Cf + Cp + Cs,all)/A)
+                                       + Cs,in (Vin[p] + Vin[p-1]) - Cs,ref Vref (D[p-1] + D[p-2])
+                                       - 2 Cs,all Vos
+
+so the offset and the OTA's noise enter at twice their value (design-review finding R11), and
+finite gain makes the integrator's pole slightly larger than one, not a leak. A is read at the
+output swing from ota_ac's gains at 0 V and +-0.21 V, and the reference charge of a decision that
+lands late in a phase settles only for the rest of the phase. The cyclic steps double through
+1 + C1/C2 with the feedback factor C2/(C1 + C2 + C3 + Cp).
+
+Each model bench takes its parameters from its own runs at the corner: the integrator core's
+capacitors one at a time (AC at 1 kHz), ota_ac (gain, gain at the swing, offset, input noise
+from .noise), int_settle's 0.5 V flip and first cyclic step (time constants from the time into
+the 60 uV band), and comp_threshold without mismatch (both thresholds and the decision time).
+kT/C is 4kT/Cu on each phase's input sample at the corner's temperature, and 2kT/C3 on each
+cyclic step. The OTA's noise from 12.5 Hz to 40 kHz is drawn once a conversion, as the noise
+budget counts it, which is pessimistic for its white part above the conversion rate.
+
+**A coherent sine that was not.** With ideal blocks the first model run read 66.8 dB of SNDR
+instead of 73 dB. The sine was computed from the simulator's time, and the half period of
+203.4505 ns rounds to 1 ps in Icarus, so the record held slightly more than 93 cycles and leaked.
+The sine is now evaluated at whole phases of the exact period, and ideal blocks read 73.01 dB.
+
+**Codes two conversions early.** The first model run reported each input's code for the input two
+places later. The testbench counted a conversion at every CLKO edge with the phase at 0, which
+also happens while the release synchroniser still holds the sequencer in reset. It now counts
+only once the synchroniser has released.
+
+**Sequencer power over its budget.** logic_flow reads 20.9 uW at the typical Liberty (474 cells,
+44 flip-flops), against 10 uW in the plan, and 7.4 uW with no input activity, most of it the
+clock tree and the flip-flops. The channel stays within its 120 uW with it, and the item stands
+in ``signoff/pending`` (sequencer_power).

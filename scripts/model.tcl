@@ -9,13 +9,14 @@ set out [file join $root build model]
 set plots [file join $root doc plots]
 file mkdir $plots
 set dir [model::signoff_run model_agree tt $out]
+file mkdir $out
 set parameters [model::read_parameters [file join $dir model_params.svh]]
 set figures [measure::figures [model::read_file [file join $dir command.log]]]
 puts "model_agree at tt: [measure::number $figures difference_lsb] LSB"
 
 # dense transfer on the model, noise off as in model_agree, against the ideal code
 set inputs {}
-for {set step -220} {$step <= 220} {incr step} { lappend inputs [expr {$step * 0.0025}] }
+for {set step -200} {$step <= 200} {incr step} { lappend inputs [expr {$step * 0.0025}] }
 set codes [model::run $out $parameters [concat dc $inputs]]
 set lines {}
 set worst 0.0
@@ -27,16 +28,17 @@ foreach input $inputs code $codes {
 sim::write [file join $out transfer_model.txt] "[join $lines \n]\n"
 puts [format "model: largest code error from Vin x 4096 within +-0.45 V: %.2f LSB" $worst]
 
+set channel [measure::figures [model::read_file [file join $dir channel.log]]]
 set lines {}
-foreach input [measure::series $figures vin 7] code [measure::series $figures channel_code 7] {
-    lappend lines [format "%.4f %d %.3f" $input $code [expr {$code - $input * 4096}]]
+foreach input [measure::series $channel vin 7] code [measure::series $channel code 7] {
+    lappend lines [format "%.4f %.0f %.3f" $input $code [expr {$code - $input * 4096}]]
 }
 sim::write [file join $out transfer_channel.txt] "[join $lines \n]\n"
 
 plot::png [file join $plots transfer.png] "Code error against Vin x 4096 at tt (model, noise off, and transistor channel)" \
     "differential input (V)" "code - Vin x 4096 (LSB)" [list \
     [list "model" [file join $out transfer_model.txt] 1:3 lines] \
-    [list "transistors (model_agree)" [file join $out transfer_channel.txt] 1:3 points]]
+    [list "transistors (model_agree)" [file join $out transfer_channel.txt] 1:3 points]] linear {-3 3}
 
 # settling of the 0.5 V flip, from the same block run's deck with the waveform written out
 set deck [model::read_file [file join $dir settling.sp]]

@@ -36,6 +36,7 @@ capacitors of a pair drops out of the differential transfer.
 | clockgen | `xschem/clockgen.sch` | 44 transistors: non-overlapping P1, P2 with early phases, CLKO from the gap, one gate delay to STB, and STB releasing the next phase |
 | channel | `spice/channel.spice` | The blocks above, the sequencer in d_cosim and the mode drivers |
 | sequencer | `rtl/sequencer.sv` | Phase count, mode outputs, decision capture and code reconstruction |
+| model | `model/channel_model.sv` | Real-number model of the integrator, cyclic stage and comparators, with parameters from the block benches at the corner, around the real sequencer |
 | layout | `layout/integrator_core.tcl` | Magic script: the integrator core with the ota as its own cell, switch rows and a 4 x 4 common-centroid cap_cmim array in a dummy ring; picture in `doc/integrator_core_layout.png` |
 
 ## Results
@@ -96,9 +97,11 @@ corner, the OTA under mismatch and the channel over 40 mismatch samples are in `
 The project needs `signoff`, the sign-off command of this team, on the PATH. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off; SIGNOFF OPEN means that every
 failure is on the list in `signoff/pending`. The other tools are ngspice 45 with the XSPICE
-d_cosim model and Icarus' libvvp, xschem, Icarus Verilog, Magic, tclsh and make, with the IHP
-SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages among them (bc, coreutils,
-findutils and sed serve the CPU-time line of the channel decks).
+d_cosim model and Icarus' libvvp, xschem, Icarus Verilog, Magic, the OpenROAD flow scripts under
+`$FLOW_HOME` (with OpenROAD and Yosys, whose read_slang reads the sequencer), gnuplot, tclsh and
+make, with the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages among
+them (bc, coreutils, findutils and sed serve the CPU-time line of the channel decks, and
+gnuplot-nox the plots).
 
 One conversion at the typical corner, with its input and code:
 
@@ -115,7 +118,11 @@ mismatch at ss_cold, ss_hot and 1.08 V at 27 C), `make crossed` (each block's sh
 crossed corners of supply, temperature and passives) and `make yield` (the channel over 40
 mismatch samples at 1.08 V). `make layout` draws the integrator core into `build/layout`, and
 `make layout-png` renders it to `doc/integrator_core_layout.png` with KLayout's Python module
-(`$PYTHON_EXE`).
+(`$PYTHON_EXE`). `make model` runs model_agree at tt and draws the model's dense transfer curve
+and the settling waveform (`doc/plots/transfer.png`, `doc/plots/settling.png`), `make spectrum`
+draws the model's spectrum at tt (`doc/plots/spectrum.png`) and reruns the model at ss_hot with
+each noise term taken out, and `make flow` takes the sequencer through the kit's OpenROAD flow
+into `build/flow`.
 
 ## Layout of the repository
 
@@ -125,9 +132,11 @@ mismatch samples at 1.08 V). `make layout` draws the integrator core into `build
 | `layout/` | The Magic script of the integrator core |
 | `spice/` | The channel above the leaf cells |
 | `rtl/` | The sequencer and its d_cosim wrapper |
+| `model/` | The real-number SystemVerilog model of the analog channel and its top for model runs |
+| `flow/` | The sequencer's configuration and constraints for the OpenROAD flow scripts |
 | `benches/` | ngspice testbenches and the command benches in Tcl |
 | `lib/` | Tcl measurement and netlist code used by the benches |
 | `scripts/` | The Tcl scripts behind the make targets |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Unit tests, their cases and the planted faults |
-| `doc/` | Review table, design notes and recorded runs |
+| `doc/` | Datasheet, review table, design notes, recorded runs and plots |
