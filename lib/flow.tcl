@@ -6,6 +6,8 @@ proc flow::run {root work} {
     file mkdir $work
     set config [file join $root flow config.mk]
     set log [file join $work flow.log]
+    # Yosys's abc can hang with TERM unset and a long TMPDIR, as in CI
+    set ::env(TMPDIR) /tmp
     if {[catch {exec make -C $work -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=$config WORK_HOME=$work >& $log}]} {
         set tail [lrange [split [string trim [flow::contents $log]] \n] end-5 end]
         error "the flow failed, see $log:\n[join $tail \n]"
