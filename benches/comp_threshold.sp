@@ -86,7 +86,7 @@ XCq_low q_low 0 cparasitic C=20f
 * reltol 5e-4 halves the cost of the core against 1e-4
 .option reltol=5e-4
 
-.save v(outp) v(outn) v(stb) v(q_high) v(q_low) i(vsense_vdd) i(vsense_refp) i(vsense_refn)
+.save v(outp) v(outn) v(stb) v(q_high) v(q_low) i(vsense_vdd) i(vsense_refp) i(vsense_refn) v(vrefp) v(vrefn)
 
 .csparam tphase_c={tphase}
 .csparam tramp_c={tramp}
@@ -358,6 +358,11 @@ else
   meas tran current_refn avg i(vsense_refn) from=$&from to=$&to
   let power_uw = 1e6*(vdd_c*current_vdd + (vcm_c + 0.25)*current_refp + (vcm_c - 0.25)*current_refn)
   echo "power_uw = $&power_uw"
+
+  * the reference that the core and the ladders see behind the source's 100 Ohm
+  let reference = v(vrefp) - v(vrefn)
+  meas tran reference_avg avg reference from=$&from to=$&to
+  echo "reference_v = $&reference_avg"
   echo "phases = $&k"
 
   * Beyond the window the bench knows a bound, not a figure, so it prints none.

@@ -589,3 +589,93 @@ figure. Without mismatch, on the present netlists, the four corners read 6.52 mV
 (ss_hot), 1.16 mV (ss_cold) and 9.27 mV (ff_cold) in 116.5 s to 185.0 s, and the planted
 comparator fault left both comparators flipped below the search window at all four corners, so
 the row comparator_nominal had no figure and failed.
+
+Real-number model
+-----------------
+
+The model benches were run one corner at a time with ``signoff sim`` while they were built
+(``--out build/run_*``), on the benches of commit e0b5ed6 (model_sndr) and 0e81bee (model_agree),
+before comp_threshold printed the reference. Every figure is the model's, with its parameters
+from the schematics' block runs at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - Gain at 0 V and +-0.21 V (dB)
+     - OTA noise (uV)
+     - Time constants, counting and cyclic (ns)
+     - model_agree (LSB)
+     - CPU of model_agree (s)
+   * - tt
+     - 70.41
+     - 74.06, 72.67
+     - 24.9
+     - 36.3, 19.6
+     - 1
+     - 1,300
+   * - ss_hot
+     - 70.00
+     - 71.07, 66.42
+     - 28.8
+     - 38.4, 27.8
+     - 0
+     -
+   * - ss_cold
+     - 70.64
+     - 73.31, 70.71
+     - 24.6
+     - 38.8, 34.8
+     - 1
+     -
+   * - ff_cold
+     - 70.65
+     - 75.80, 74.72
+     - 22.6
+     - 34.5, 15.1
+     - 2
+     -
+
+At ff_cold the transistor channel read -1845 at -0.45 V and the model -1843. The channel's codes
+run 0.1% above Vin x 4096 at every corner, and the reason is its reference: the comparators'
+ladders draw about 2.5 uA through each of the bench's 100 Ohm reference resistors, so the
+reference at the core is about 0.5 mV low. comp_threshold now prints that reference
+(``reference_v``, 0.49944 V at ff_cold), and the model takes it as Vref. model_agree at ff_cold
+then read 1 LSB (model -1846 -1230 -615 0 615 1230 1846 against the channel's -1845 -1230 -615 0
+615 1230 1845).
+
+The noise terms were taken out one at a time with the parameters of the ss_hot run above, by the
+steps of ``make spectrum`` applied to that run's folder (design-review findings R5 and R11):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model at ss_hot
+     - SNDR (dB)
+   * - every term
+     - 70.00
+   * - without kT/C
+     - 70.83
+   * - without the OTA noise
+     - 71.52
+   * - without any noise
+     - 72.99
+
+The OTA's noise, counted twice, costs more than kT/C. The stretch figure of 70 dB is met at
+ss_hot with no margin.
+
+Sequencer
+---------
+
+logic_bench checked 290 codes (58 inputs, five decision delays from 0 ns to 400 ns) with no
+failure. A copy with the decisions 10 ns later (410 ns for the last channel) failed all 58 codes of
+that channel and none of the others, because a decision that lands after the phase end is used a
+phase late by the switches and the count alike, and the cyclic steps then double the wrong
+residue. A copy of the sequencer without the clamp failed 20 codes, the inputs at and beyond the
+ends of the scale.
+
+logic_flow (the kit's OpenROAD flow scripts, slow and fast Liberty with a 5% derate) routed the
+sequencer in 474 cells with no violation: 4.146 ns of setup slack (the outputs' 5 ns window at the
+slow corner), 0.126 ns of hold slack (fast corner) and 20.9 uW at the typical Liberty, in 290 s.
+logic_reset found no unknown output bit at 272 checked instants.

@@ -129,6 +129,7 @@ proc model::parameters {dir} {
     dict set parameters TH_HIGH_V [expr {[measure::number $comparator th_high_mv] * 1e-3}]
     dict set parameters TH_LOW_V [expr {[measure::number $comparator th_low_mv] * 1e-3}]
     dict set parameters DECISION_NS [measure::number $comparator decision_ns]
+    dict set parameters VREF [measure::number $comparator reference_v]
 
     # kT/C at the corner's temperature: each phase's input sample carries 4kT/C of the floating
     # capacitors, and each cyclic step 2kT/C3 of its two sampling capacitors

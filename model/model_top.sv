@@ -24,7 +24,7 @@ module model_top;
         .TAU_COUNT_NS(TAU_COUNT_NS), .TAU_CYCLIC_NS(TAU_CYCLIC_NS),
         .TH_HIGH_V(TH_HIGH_V), .TH_LOW_V(TH_LOW_V), .DECISION_NS(DECISION_NS),
         .KTC_NOISE_V(KTC_NOISE_V), .OTA_NOISE_V(OTA_NOISE_V), .CYCLIC_NOISE_V(CYCLIC_NOISE_V),
-        .SEED(SEED), .TPHASE_NS(TPHASE_NS)
+        .SEED(SEED), .VREF(VREF), .TPHASE_NS(TPHASE_NS)
     ) channel (.*);
 
     always #(TPHASE_NS / 2.0) clko = ~clko;

@@ -27,7 +27,7 @@ proc ideal_parameters {} {
     return [dict create CS_IN 3e-13 CS_REF 3e-13 C1 6e-13 C2 6e-13 C3 6e-13 CP 0.0 \
         GAIN_DB 200 GAIN_HIGH_DB 200 GAIN_LOW_DB 200 SWING_V 0.42 OFFSET_V 0 \
         TAU_COUNT_NS 1e-3 TAU_CYCLIC_NS 1e-3 TH_HIGH_V 0.125 TH_LOW_V -0.125 DECISION_NS 10 \
-        KTC_NOISE_V 0 OTA_NOISE_V 0 CYCLIC_NOISE_V 0 SEED 1]
+        KTC_NOISE_V 0 OTA_NOISE_V 0 CYCLIC_NOISE_V 0 VREF 0.5 SEED 1]
 }
 
 test model_ideal_codes {
@@ -43,6 +43,13 @@ test model_cyclic_gain_matters {
     set codes [model::run $dir [dict replace [ideal_parameters] C2 3e-13] {dc 0.2}]
     expr {abs([lindex $codes 0] - 819) > 10}
 } 1
+
+# a reference 0.1% low reads 0.1% more codes: 1843.2 becomes 1845.0
+test model_reference_scales_codes {
+    set dir [file join $::scratch model_reference]
+    file mkdir $dir
+    model::run $dir [dict replace [ideal_parameters] VREF 0.4995] {dc -0.45 0.45}
+} {-1845 1845}
 
 test model_garbled_parameter {
     set dir [file join $::scratch model_garbled]
