@@ -645,8 +645,9 @@ reference at the core is about 0.5 mV low. comp_threshold now prints that refere
 then read 1 LSB (model -1846 -1230 -615 0 615 1230 1846 against the channel's -1845 -1230 -615 0
 615 1230 1845).
 
-The noise terms were taken out one at a time with the parameters of the ss_hot run above, by the
-steps of ``make spectrum`` applied to that run's folder (design-review findings R5 and R11):
+``make spectrum`` (on commit a25df03, with Vref from comp_threshold) reran model_sndr
+at tt and ss_hot, plotted the tt spectrum (70.27 dB), and took the noise terms out one at a time
+with the parameters of its ss_hot run (design-review findings R5 and R11):
 
 .. list-table::
    :header-rows: 1
@@ -654,16 +655,18 @@ steps of ``make spectrum`` applied to that run's folder (design-review findings 
    * - Model at ss_hot
      - SNDR (dB)
    * - every term
-     - 70.00
+     - 69.85
    * - without kT/C
-     - 70.83
+     - 70.65
    * - without the OTA noise
-     - 71.52
+     - 71.51
    * - without any noise
-     - 72.99
+     - 72.84
 
-The OTA's noise, counted twice, costs more than kT/C. The stretch figure of 70 dB is met at
-ss_hot with no margin.
+The OTA's noise, counted twice, costs more than kT/C, and the 70 dB stretch row is missed at
+ss_hot by 0.15 dB. With Vref at the nominal 0.5 V the same corner had read 70.00 dB. The
+difference is within the spread of one record: the noise power of 2,047 bins is known to about
+3%, or 0.13 dB.
 
 Sequencer
 ---------

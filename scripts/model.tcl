@@ -8,7 +8,7 @@ cd $root
 set out [file join $root build model]
 set plots [file join $root doc plots]
 file mkdir $plots
-set dir [model::signoff_run model_agree tt $out]
+set dir [model::signoff_run model_agree tt [file join $out signoff]]
 file mkdir $out
 set parameters [model::read_parameters [file join $dir model_params.svh]]
 set figures [measure::figures [model::read_file [file join $dir command.log]]]
