@@ -93,6 +93,24 @@ node are the levers left. In a copy of the tree with sinks of 28 uA (fourteen un
 but ota_ac on the extracted ota read 68.5 dB at ss_hot against the 70 dB aimed at, so that copy
 was not taken.
 
+**The bias line beside the complement clocks.** The cause was in the layout script. Its track
+grouping put every net whose name ends in B with the complement clocks, so IB (the gate of the
+tail, of MNFEED and of the booster loads) ran next to P1B and P2B with no gap and took 33.0 fF
+from the clock lines, 23.8 fF of it from P1B. When P1 rises P1B falls and pulls IB down, and in
+a copy of the level step to -1 at ff_cold (waveforms saved, 0 V probes) the tail current went
+from 22.4 uA to 40.6 uA within 0.5 ns and was still 26.9 uA after 20 ns, where the schematic's
+tail is back within 3 ns. In diagnosis copies of the extracted netlist, moving only the IB
+couplings to VSS brought the lowest cascode gate-source voltage from -166 mV to +162 mV, while
+removing all 96.5 fF of tail wiring only reached -131 mV. The script now lists IB as a bias
+line, whose tracks and trunk sit beside VDD: IB keeps 14.1 fF to the clocks (5.3 fF to P1B).
+int_settle on the new extraction keeps every cascode on, with the lowest gate-source voltage
++152 mV at ff_cold, +179 mV at tt, +239 mV at ss_cold and +193 mV at ss_hot and the boosters at
+0.365 V or more, counting settling 346.2 ns at ss_cold, ota_ac 71.07 dB at ss_hot and ota_loops
+83.4 deg at ff_cold (runs in a clone of commit a25df03). The cyclic step with d = +1 at ss_cold
+became 12.5 ns slower (393.1 ns), because the coupling that is left still pulls IB down 6.8 mV
+there. Grounding that remainder in a copy gave back the former timing, and an extra 1 pF from IB
+to VDD did not, so the next step is IB's terminals in the ota's switch row.
+
 Comparator
 ----------
 

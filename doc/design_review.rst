@@ -264,13 +264,14 @@ fresh clone with each bench's ngspice CPU).
        to 87 ns to climb back.
      - serious
      - Sinks of 24 uA, above the tail, with output branches of 14 uA, PMOS cascodes of
-       120 um / 1 um and NMOS cascodes of 30 um, which keep the gain at 71 dB or more.
+       120 um / 1 um and NMOS cascodes of 30 um, which keep the gain at 71 dB or more. In the
+       layout the bias line IB runs beside VDD, away from the complement clocks, whose kick on
+       IB had raised the tail current at every phase start.
      - int_settle prints ``boost_min_v`` and ``cascode_vgs_min_v`` over its five cases,
        including a cyclic step with d = +1 from 0.25 V (``settle_cyclic_high_ns``), at every
        corner on the schematic (birca.toml) and the extraction (integrator_core.toml), and
-       ota_gain in both configurations. The schematic keeps every cascode on (boosters at
-       0.35 V or more). The extraction still turns the P-side cascode off for a moment in the
-       level step to -1 at tt, ss_cold and ff_cold (``signoff/pending``).
+       ota_gain in both configurations. The schematic and the extraction keep every cascode
+       on at every corner (``doc/design_notes.rst``, OTA).
    * - R16
      - C3's bottom plates floated through reset and counting and landed on the outputs at the
        first cyclic step, which pulled the OTA input common mode to 0.096 V against VCMI

@@ -71,7 +71,18 @@ proc microns {value} {
 proc group {net} {
     if {$net in $::tops} { return 0 }
     if {$net in $::bottoms} { return 3 }
-    expr {[string match *B $net] ? 2 : 1}
+    expr {[string match *B $net] && $net ni $::bias ? 2 : 1}
+}
+
+# IB is a mirror gate rather than a complement, so its tracks and trunk sit beside VDD. Next
+# to P1B it took 24 fF, and the kick at each phase start raised the tail current enough to
+# turn a cascode off.
+proc bias_beside_vdd {nets} {
+    set others [lmap net $nets {expr {$net in $::bias ? [continue] : $net}}]
+    set lines [lmap net $nets {expr {$net in $::bias ? $net : [continue]}}]
+    set at [lsearch -exact $others VDD]
+    if {$at < 0 || ![llength $lines]} { return [concat $others $lines] }
+    linsert $others [expr {$at + 1}] {*}$lines
 }
 
 proc arrange {nets} {
@@ -91,6 +102,7 @@ proc arrange {nets} {
         }
         lset groups $slot [concat [lindex $groups $slot] [list $net]]
     }
+    lset groups 3 [bias_beside_vdd [lindex $groups 3]]
     set order {}
     foreach members $groups spaced {0 1 0 1 0 0 1 0} {
         foreach net $members {
@@ -400,7 +412,7 @@ proc build {cell rows caps pin_edge} {
     foreach members [list {3} [lindex $outputs 0] [lindex $outputs 1] {2} {1} {0} \
             [lindex $grounds 0] [lindex $grounds 1]] {
         set x [expr {$x - 2.0}]
-        foreach net [lsort $trunks] {
+        foreach net [bias_beside_vdd [lsort $trunks]] {
             if {$net in [concat $grounds $outputs]} {
                 if {$net ne $members} continue
             } elseif {$members ni {0 1 2 3} || [group $net] != $members} continue
@@ -483,6 +495,8 @@ set dummies 0
 set channel 0
 # differential pairs kept apart: the virtual grounds, then the outputs
 set apart {{INP INN} {OUTP OUTN}}
+# bias lines
+set bias {IB}
 lassign [build ota $ota_rows $ota_caps 1] width height pins
 set ota_ports [lindex [read_cell $root/build/netlist/ota.spice ota] 0]
 set nets [dict get [lindex [read_cell $root/build/netlist/integrator_core.spice integrator_core] 1] OTA nodes]
