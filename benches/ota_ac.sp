@@ -141,7 +141,7 @@ foreach point pos neg zero
   let miss = 1
   let tries = 0
   alterparam sign = $&sign
-  while (tries < 12) & (abs(miss) > 0.5e-3)
+  while (tries < 24) & (abs(miss) > 0.5e-3)
     let source = aim + drop
     let coarse = floor(source * 1e3) / 1e3
     let fine = (source - coarse) * 1e6

@@ -111,6 +111,13 @@ became 12.5 ns slower (393.1 ns), because the coupling that is left still pulls 
 there. Grounding that remainder in a copy gave back the former timing, and an extra 1 pF from IB
 to VDD did not, so the next step is IB's terminals in the ota's switch row.
 
+**A hold search that ran out of steps.** On the extraction with IB beside VDD, ota_ac at ff_cold
+stopped with its own error in the whole CI run of commit 45ef747: the held output common mode at
+zero output sat at -2.21 mV against the clocked -3.40 mV after the search's 12 steps, a miss of
+1.2 mV against the 1 mV that the bench accepts. A copy of that run with up to 24 steps landed at
+-3.22 mV and read 75.83 dB. The search now takes up to 24 steps, and the bounds it is held to
+are unchanged.
+
 Comparator
 ----------
 
