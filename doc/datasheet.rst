@@ -76,16 +76,162 @@ Operating conditions
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Every row of the specification and the project's own rows, from the whole CI run (``.ci/run``)
+on a fresh clone of commit CI_COMMIT. The figure is the worst over the four corners (30 mismatch
+samples at ss_cold for the comparator threshold). Rows judged on the extraction are simulated
+with the drawn ota and core and the bias cell, clock generator and comparators from their
+schematics. The model's rows take their parameters from the schematics' block runs at the same
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 26 10 14 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst corner
+     - Source
+     - Run
+   * - DC transfer error at tt (transfer_typical)
+     - at most 4 LSB
+     - 0 LSB
+     - tt
+     - schematic
+     - channel_dc
+   * - DC transfer error (transfer_error)
+     - at most 4 LSB
+     - 0.333 LSB
+     - ss_hot
+     - schematic
+     - channel_dc
+   * - Power at 1.2 V, 27 C (power)
+     - at most 120 uW
+     - 89.6 uW on transistors, 110.5 uW with the sequencer
+     - tt
+     - schematic, flow
+     - channel_dc, logic_flow
+   * - OTA DC gain (ota_gain)
+     - at least 66 dB
+     - 71.07 dB on the schematic, 71.07 dB on the extracted ota
+     - ss_hot
+     - schematic, extracted ota
+     - ota_ac in both configurations
+   * - Settling to 0.025% (settling, core_settling)
+     - at most 350 ns
+     - 330.2 ns on the schematic, 346.2 ns on the extracted core
+     - ss_cold
+     - schematic, extracted core
+     - int_settle in both configurations
+   * - Loop phase margin (phase_margin)
+     - at least 60 deg
+     - 86.27 deg on the schematic, 86.45 deg on the extracted core
+     - ff_cold
+     - schematic, extracted core
+     - int_loop in both configurations
+   * - CMFB phase margin (cm_phase_margin)
+     - at least 60 deg
+     - 78.19 deg on the schematic, 82.69 deg on the extracted core
+     - ff_cold
+     - schematic, extracted core
+     - int_loop in both configurations
+   * - Booster loops (booster_phase_margin, project row)
+     - at least 60 deg
+     - 82.71 deg on the schematic, 83.39 deg on the extracted core
+     - ff_cold
+     - schematic, extracted core
+     - ota_loops in both configurations
+   * - Bias start-up (bias_start)
+     - at least 0.5 uA
+     - 1.27 uA after 1 us and 1 ms ramps
+     - ss_cold
+     - schematic
+     - bias_startup
+   * - Comparator threshold, 30 samples (comparator_threshold)
+     - at most 45 mV
+     - 10.73 mV
+     - ss_cold
+     - schematic
+     - comp_threshold
+   * - Comparator threshold without mismatch (comparator_nominal, project row)
+     - at most 15 mV
+     - 9.26 mV
+     - ff_cold
+     - schematic
+     - comp_threshold
+   * - First cyclic step (cyclic_settling, project row)
+     - at most 350 ns
+     - 327.0 ns on the schematic; 393.1 ns on the extracted core, missed
+     - ss_cold
+     - schematic, extracted core
+     - int_settle in both configurations
+   * - SNDR, 1.1625 kHz at -1 dBFS (sndr)
+     - at least 66 dB
+     - 69.85 dB (70.27 dB at tt)
+     - ss_hot
+     - model
+     - model_sndr
+   * - SNDR stretch (sndr_stretch)
+     - at least 70 dB
+     - 69.85 dB, missed at ss_hot only
+     - ss_hot
+     - model
+     - model_sndr
+   * - Model against transistors (model_agreement)
+     - at most 2 LSB
+     - 1 LSB (0 LSB at tt and ss_cold)
+     - ss_hot, ff_cold
+     - model, schematic
+     - model_agree
+   * - Sampling pairs mismatched by 1% (sampling_pair_mismatch, stretch)
+     - at most 1 LSB
+     - 0 LSB
+     - tt
+     - schematic
+     - cs_mismatch
+   * - Sequencer bench failures (sequencer_bench)
+     - 0
+     - 0 of 290 codes
+     - 
+     - logic
+     - logic_bench
+   * - Unknown outputs after reset (sequencer_reset)
+     - 0
+     - 0 at 272 instants
+     - 
+     - logic
+     - logic_reset
+   * - Setup slack (flow_setup_slack)
+     - at least 0 ns
+     - 4.146 ns
+     - slow Liberty
+     - routed sequencer
+     - logic_flow
+   * - Hold slack (flow_hold_slack)
+     - at least 0 ns
+     - 0.126 ns
+     - fast Liberty
+     - routed sequencer
+     - logic_flow
+   * - Routing violations (flow_violations)
+     - 0
+     - 0
+     - 
+     - routed sequencer
+     - logic_flow
+
+The first cyclic step on the extracted core is not met and stands in ``signoff/pending`` with
+its reason and attempts, beside the budgets of the plan that are not met. The stretch SNDR is
+missed at ss_hot by 0.15 dB and, as a stretch row, gates nothing.
 
 Power
 -----
 
-The transistors draw POWER_TRANSISTORS at 1.2 V and 27 C in channel_dc, counting VDD and the
+The transistors draw 89.6 uW at 1.2 V and 27 C in channel_dc, counting VDD and the
 current drawn from VREFP, VREFN and VCM (the comparators' ladders load the reference). The
 sequencer runs in d_cosim and draws no simulated current, so its power comes from the routed
-design in logic_flow: POWER_SEQUENCER at the typical Liberty, with dh and dl toggling in half the
-phases. The channel then draws about POWER_TOTAL against the specification's 120 uW. The plan
+design in logic_flow: 20.9 uW at the typical Liberty, with dh and dl toggling in half the
+phases. The channel then draws about 110.5 uW against the specification's 120 uW. The plan
 budgeted 80 uW for the transistors and 10 uW for the sequencer, and the OTA (with its sinks above
 the tail), the comparators and the sequencer are each over their share (``signoff/pending``).
 
@@ -98,7 +244,7 @@ netlist at the corner (296 fF at tt) and the corner's temperature, which gives a
 input after the 32 integrations at 85 C. The OTA's input-referred noise comes from .noise in
 ota_ac, integrated from 12.5 Hz to 40 kHz (24.9 uV at tt, 28.8 uV at ss_hot), and enters the
 conversion twice because every floating capacitor alternates between the two virtual grounds.
-With the OTA's noise at ss_hot the model reads NOISE_SNDR dB of SNDR, against 73.0 dB with no
+With the OTA's noise at ss_hot the model reads 69.85 dB of SNDR, against 73.0 dB with no
 noise at all (``doc/runs.rst``).
 
 Comparator thresholds
@@ -111,8 +257,8 @@ reference inputs swapped, so the pair decides at +Vref/4 and -Vref/4 of the inte
 differential output. A plain ratio of 1/2 on equal taps was tried first and missed Vref/4 near
 weak inversion, and equal pairs on taps at VCM +- Vref/8 read 31.7 mV of error at ss_cold where
 the ratioed cell read 1.48 mV on that bench (``doc/design_notes.rst``, Comparator). As built, the
-comparators miss +-Vref/4 by at most COMP_NOMINAL without mismatch (comparator_nominal) and by
-COMP_THRESHOLD in the worst of 30 mismatch samples at ss_cold (comparator_threshold).
+comparators miss +-Vref/4 by at most 9.26 mV without mismatch (comparator_nominal) and by
+10.73 mV in the worst of 30 mismatch samples at ss_cold (comparator_threshold).
 
 Plots
 -----
