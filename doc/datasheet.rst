@@ -70,14 +70,14 @@ Operating conditions
      - Each input through 20 kOhm with 2 pF to ground (the sensor)
    * - Conversion rate
      - 51.2 kS/s, one code every 19.53 us
-   * - Corners signed off
+   * - Corners simulated
      - tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C)
 
 Performance
 -----------
 
 Every row of the specification and the project's own rows, from the whole CI run (``.ci/run``)
-on a fresh clone of commit CI_COMMIT. The figure is the worst over the four corners (30 mismatch
+on a fresh clone of commit 84cdf5f. The figure is the worst over the four corners (30 mismatch
 samples at ss_cold for the comparator threshold). Rows judged on the extraction are simulated
 with the drawn ota and core and the bias cell, clock generator and comparators from their
 schematics. The model's rows take their parameters from the schematics' block runs at the same

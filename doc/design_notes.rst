@@ -654,6 +654,15 @@ places later. The testbench counted a conversion at every CLKO edge with the pha
 also happens while the release synchroniser still holds the sequencer in reset. It now counts
 only once the synchroniser has released.
 
+**A planted slip that the model's parameter runs cannot take.** The circuit fault aimed at the
+model draws one unit of the P-side C2 7 um long. The model with C2 at three quarters of C1 reads
+44.7 dB at tt, and in the whole CI run of commit 45ef747 model_sndr read 44.9 dB at ss_cold and
+44.7 dB at ff_cold with the slip. At tt and ss_hot the comparator bench of its parameter runs
+ended its search without a threshold. Its search sets the input on the assumption that each
+counting phase adds (Vin[p] + Vin[p-1])/4 to the output, which the slip changes on one side,
+and this was not examined further. model_sndr stopped without a figure at those two corners, so
+signoff does not count the fault as caught, and it stays in ``signoff/pending``.
+
 **Sequencer power over its budget.** logic_flow reads 20.9 uW at the typical Liberty (474 cells,
 44 flip-flops), against 10 uW in the plan, and 7.4 uW with no input activity, most of it the
 clock tree and the flip-flops. The channel stays within its 120 uW with it, and the item stands

@@ -682,3 +682,16 @@ logic_flow (the kit's OpenROAD flow scripts, slow and fast Liberty with a 5% der
 sequencer in 474 cells with no violation: 4.146 ns of setup slack (the outputs' 5 ns window at the
 slow corner), 0.126 ns of hold slack (fast corner) and 20.9 uW at the typical Liberty, in 290 s.
 logic_reset found no unknown output bit at 272 checked instants.
+
+Whole CI runs of this landing
+-----------------------------
+
+The whole ``.ci/run`` on a fresh clone of commit 45ef747 (4,141 s of wall time, the last 20
+minutes beside a second CI run) failed in two places. On integrator_core.toml, ota_ac on the
+extracted ota at ff_cold stopped with its own error, because its hold search ran out of steps
+(``doc/design_notes.rst``, OTA). On birca.toml every row passed (19 of 19 items), and the planted
+C2 slip was not caught through sndr (``doc/design_notes.rst``, Model and sequencer). The CPU of its
+runs: channel_dc 1,101 s to 1,127 s a corner, model_agree 1,321 s to 1,403 s (its channel and its
+block runs), model_sndr 298 s to 342 s, the C2 fault's reruns 669 s of wall time. A second run,
+on commit ad84e79, was stopped once the first had shown the fault, and the run recorded in the
+README is the third.

@@ -42,52 +42,61 @@ capacitors of a pair drops out of the differential transfer.
 ## Results
 
 Limits are the specification's, and rows that are not met stand in `signoff/pending` with their
-reasons. Nothing is from the model yet. The rows of `signoff/birca.toml` simulate the schematics
-with their estimated wire loads. The drawn ota and integrator core are simulated in
-`signoff/integrator_core.toml` on their extracted layout (capacitance only), with the bias cell,
-clock generator and comparators from their schematics. signoff files those rows as ROW/schematic
-items, because it judges a row as extracted only once every cell of its bench is drawn, and the
-rows themselves stand in `signoff/pending` with that reason.
+reasons. The rows of `signoff/birca.toml` simulate the schematics with their estimated wire
+loads, and the model's rows take their parameters from the schematics' block runs at the same
+corner. The drawn ota and integrator core are simulated in `signoff/integrator_core.toml` on
+their extracted layout (capacitance only), with the bias cell, clock generator and comparators
+from their schematics. signoff files those rows as ROW/schematic items, because it judges a row
+as extracted only once every cell of its bench is drawn, and the rows themselves stand in
+`signoff/pending` with that reason. The datasheet (`doc/datasheet.rst`) holds the same table
+with the plots.
 
-"CI" is the whole `.ci/run` on a fresh clone of commit 92e42ee with an empty HOME: it passed in
-2,004 s of wall time on 8 cores, with birca.toml and integrator_core.toml in SIGNOFF OPEN and
-about 14,700 s of ngspice CPU between them. The commits after it change only documents, open
-items and the CPU table that `make test` prints.
+"CI" is the whole `.ci/run` on a fresh clone of commit 84cdf5f with an empty HOME: CI_RESULT
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
 | transfer_typical | 0 LSB, codes -1845 -1230 -615 0 615 1230 1845 | at most 4 LSB | tt | schematic | CI, channel_dc |
 | transfer_error | 0.333 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
-| power | 89.6 uW (56.7 uW to 111.0 uW over the corners) | at most 120 uW | tt | schematic | CI, channel_dc |
-| ota_gain | 71.07 dB on the schematic, 71.06 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
+| power | 89.6 uW on transistors (56.7 uW to 111.0 uW over the corners), 110.5 uW with the sequencer's 20.9 uW from the flow | at most 120 uW | tt | schematic, flow | CI, channel_dc and logic_flow |
+| ota_gain | 71.07 dB on the schematic, 71.07 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
 | settling | 330.2 ns (289.8 ns to 330.2 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
-| core_settling | 346.5 ns (311.6 ns to 346.5 ns) | at most 350 ns | ss_cold | extracted core | CI, integrator_core.toml |
-| cyclic_settling (project row) | 327.0 ns on the schematic (125.2 ns to 327.0 ns); 380.6 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
+| core_settling | 346.2 ns (304.9 ns to 346.2 ns) | at most 350 ns | ss_cold | extracted core | CI, integrator_core.toml |
+| cyclic_settling (project row) | 327.0 ns on the schematic (125.2 ns to 327.0 ns); 393.1 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
 | phase_margin | 86.27 deg on the schematic, 86.45 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
-| cm_phase_margin | 78.19 deg on the schematic, 81.69 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
-| booster_phase_margin (project row) | 82.71 deg on the schematic, 83.30 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, ota_loops in both configurations |
+| cm_phase_margin | 78.19 deg on the schematic, 82.69 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
+| booster_phase_margin (project row) | 82.71 deg on the schematic, 83.39 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, ota_loops in both configurations |
 | bias_start | 1.27 uA | at least 0.5 uA | ss_cold, both ramps | schematic | CI, bias_startup |
 | comparator_threshold | 10.73 mV, worst of 30 samples | at most 45 mV | ss_cold | schematic | CI, comp_threshold |
 | comparator_nominal (project row) | 9.26 mV (1.24 mV to 9.26 mV) | at most 15 mV | ff_cold | schematic | CI, comp_threshold |
+| sndr | 69.85 dB (69.85 dB to 70.56 dB) | at least 66 dB | ss_hot | model | CI, model_sndr |
+| sndr_stretch | 69.85 dB, missed at ss_hot only | at least 70 dB | ss_hot | model | CI, model_sndr |
+| model_agreement | 1 LSB (0 LSB at tt and ss_cold) | at most 2 LSB | ss_hot, ff_cold | model, schematic | CI, model_agree |
 | sampling_pair_mismatch (stretch) | 0 LSB | at most 1 LSB | tt | schematic | CI, cs_mismatch |
-| sndr, sndr_stretch, model_agreement | not built | 66 dB, 70 dB, 2 LSB | | model | |
-| sequencer_bench, sequencer_reset, flow rows | not built | | | | |
+| sequencer_bench | 0 failures in 290 codes | 0 | | logic | CI, logic_bench |
+| sequencer_reset | 0 unknown output bits at 272 instants | 0 | | logic | CI, logic_reset |
+| flow_setup_slack, flow_hold_slack, flow_violations | 4.146 ns, 0.126 ns, 0 violations (474 cells) | at least 0 ns, 0 ns, at most 0 | slow and fast Liberty | routed sequencer | CI, logic_flow |
 
 Beside the rows, the same CI run printed these figures.
 
 | Figure | Value | Source |
 |---|---|---|
-| Lowest booster output over int_settle's cases | 0.352 V to 0.493 V on the schematic; 64 mV at ff_cold on the extraction (open) | CI, int_settle in both configurations |
+| Lowest booster output over int_settle's cases | 0.352 V to 0.493 V on the schematic, 0.365 V to 0.510 V on the extraction | CI, int_settle in both configurations |
+| Lowest cascode gate-source voltage over int_settle's cases | 138 mV to 220 mV on the schematic, 152 mV to 239 mV on the extraction | CI, int_settle in both configurations |
 | OTA input common mode against VCMI over seven conversions | -24.2 mV to +41.2 mV | CI, channel_dc at every corner |
-| Gain at VCM +- 0.21 V on each output | 66.4 dB at ss_hot, 70.7 dB to 74.8 dB elsewhere, both netlists | CI, ota_ac |
-| Held output common mode of ota_ac | within 7.6 mV of VCM at every corner on both netlists | CI, ota_ac |
-| ngspice CPU of a channel_dc run | 836 s to 861 s for eight conversions | CI, channel_dc |
-| ngspice CPU of a comp_threshold sample | 89 s to 157 s | CI, comp_threshold |
+| Gain at VCM +- 0.21 V on each output | 66.4 dB at ss_hot, 70.7 dB to 74.7 dB elsewhere | CI, ota_ac |
+| OTA input noise, 12.5 Hz to 40 kHz | 22.6 uV (ff_cold) to 28.8 uV (ss_hot) | CI, ota_ac |
+| ngspice CPU of a channel_dc run | CPU_CHANNEL | CI, channel_dc |
+| ngspice CPU of a model_agree run (its channel and block runs) | CPU_AGREE | CI, model_agree |
+| ngspice CPU of a comp_threshold sample | CPU_COMP | CI, comp_threshold |
 
 The drawn core passes the kit's KLayout DRC deck and LVS, with 104,270 um2 for the core and
 18,752 um2 for the ota, and lvs catches its planted fault
 (`tests/faults/core_c2_virtual_ground.patch`). The planted comparator fault
-(`tests/faults/comparator_half_reference_pair.patch`) is caught through comparator_nominal. The
+(`tests/faults/comparator_half_reference_pair.patch`) is caught through comparator_nominal, and
+the sequencer's planted fault (`tests/faults/sequencer_code_wraps.patch`) through logic_bench.
+The planted C2 slip (`tests/faults/core_c2_unit_short.patch`) moves the model's SNDR to about 45
+dB where the model's parameter runs finish, but they stop at tt and ss_hot, so signoff does not
+count it as caught, and it stands in `signoff/pending`. The
 layout's picture is `doc/integrator_core_layout.png` (`make layout-png`). The breakpoint grid,
 one conversion read as waveforms, the crossed corners, the clock generator's order at every
 corner, the OTA under mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
