@@ -693,5 +693,7 @@ extracted ota at ff_cold stopped with its own error, because its hold search ran
 C2 slip was not caught through sndr (``doc/design_notes.rst``, Model and sequencer). The CPU of its
 runs: channel_dc 1,101 s to 1,127 s a corner, model_agree 1,321 s to 1,403 s (its channel and its
 block runs), model_sndr 298 s to 342 s, the C2 fault's reruns 669 s of wall time. A second run,
-on commit ad84e79, was stopped once the first had shown the fault, and the run recorded in the
-README is the third.
+on commit ad84e79, was stopped once the first had shown the fault. The third, on commit 84cdf5f,
+passed in 3,610 s of wall time with both configurations in SIGNOFF OPEN, and its figures are the
+README's and the datasheet's. signoff started model_agree after most other benches, so its four
+channel runs (1,122 s to 1,214 s each) and the C2 fault's reruns set the end of the run.
