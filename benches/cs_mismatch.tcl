@@ -12,17 +12,8 @@ sim::write [file join $dir cells_nominal.spice] $cells
 sim::write [file join $dir cells_mismatch.spice] \
     [mismatch::pairs $cells integrator_core {{XCIA XCIB} {XCRA XCRB}} 0.01]
 
-# The channel and the channel_dc stimulus, with the project's path filled in
-proc local_copy {root path} {
-    set handle [open [file join $root $path]]
-    set text [read $handle]
-    close $handle
-    set text [string map [list {$ROOT/spice/channel.spice} channel.spice {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root] $text]
-    return $text
-}
-sim::write [file join $dir channel.spice] [local_copy $root spice/channel.spice]
-sim::write [file join $dir channel_fixture.spice] [local_copy $root benches/channel_fixture.spice]
-set stimulus [join [lrange [split [local_copy $root benches/channel_dc.sp] \n] 1 end] \n]
+# The channel and the channel_dc stimulus
+set stimulus [sim::channel_files $root $dir]
 
 foreach variant {nominal mismatch} {
     sim::write [file join $dir $variant.sp] "* cs_mismatch, $variant floating pairs

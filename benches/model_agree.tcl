@@ -7,13 +7,7 @@ set dir $env(SIGNOFF_DIR)
 sim::write [file join $dir cells.spice] [sim::signoff_netlist]
 
 # the channel, with the project's path filled in, runs beside the block simulations
-proc local_copy {root path} {
-    set text [model::read_file [file join $root $path]]
-    return [string map [list {$ROOT/spice/channel.spice} channel.spice {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root] $text]
-}
-sim::write [file join $dir channel.spice] [local_copy $root spice/channel.spice]
-sim::write [file join $dir channel_fixture.spice] [local_copy $root benches/channel_fixture.spice]
-set stimulus [join [lrange [split [local_copy $root benches/channel_dc.sp] \n] 1 end] \n]
+set stimulus [sim::channel_files $root $dir]
 sim::write [file join $dir channel.sp] "* model_agree: the transistor channel
 .include \"$env(SIGNOFF_HEADER)\"
 .include \"cells.spice\"

@@ -7,12 +7,8 @@ set dir $env(SIGNOFF_DIR)
 lassign [model::parameters $dir] parameters cpu
 model::print_parameters $parameters
 
-# 93 cycles in 4096 conversions of 24 clocks at 1.2288 MHz
-set conversions 4096
-set cycles 93
-set frequency [expr {$cycles * 1.2288e6 / 24 / $conversions}]
-set amplitude [expr {0.5 * pow(10, -1 / 20.0)}]
-set codes [model::run $dir $parameters [list sine $amplitude $frequency $conversions]]
+lassign [model::sndr_sine] sine cycles
+set codes [model::run $dir $parameters $sine]
 spectrum::write_db [file join $dir spectrum.txt] $codes
 
 puts "signal_dbfs = [format %.3f [spectrum::signal_dbfs $codes $cycles 2048]]"

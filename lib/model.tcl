@@ -11,16 +11,31 @@ proc model::read_file {path} {
     return $text
 }
 
+# Text with each edit {old new} made, where every old text must be found
+proc model::edit {text edits name} {
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} { error "$name has no line '$old' to edit" }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+# The sndr rows' stimulus, 93 cycles in 4096 conversions of 24 clocks at 1.2288 MHz at -1 dBFS,
+# and the bin that holds it
+proc model::sndr_sine {} {
+    set conversions 4096
+    set cycles 93
+    set frequency [expr {$cycles * 1.2288e6 / 24 / $conversions}]
+    set amplitude [expr {0.5 * pow(10, -1 / 20.0)}]
+    return [list [list sine $amplitude $frequency $conversions] $cycles]
+}
+
 # A bench deck of the project as a deck of this run: signoff's header and the run's cells
 # replace the title line, and each edit must find its text.
 proc model::deck {dir name bench edits} {
     variable root
     set lines [split [model::read_file [file join $root benches $bench]] \n]
-    set body [join [lrange $lines 1 end] \n]
-    foreach {old new} $edits {
-        if {[string first $old $body] < 0} { error "$bench has no line '$old' to edit" }
-        set body [string map [list $old $new] $body]
-    }
+    set body [model::edit [join [lrange $lines 1 end] \n] $edits $bench]
     set body [string map [list {$ROOT} $root] $body]
     set path [file join $dir $name.sp]
     sim::write $path "* model parameters: $name

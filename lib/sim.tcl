@@ -40,3 +40,17 @@ proc sim::signoff_netlist {} {
     close $handle
     return $text
 }
+
+# The channel and its fixture in a run folder, with the project's path filled in, and the
+# channel_dc stimulus after its title line, for command benches that run the channel themselves
+proc sim::channel_files {root dir} {
+    set text {}
+    foreach path {spice/channel.spice benches/channel_fixture.spice benches/channel_dc.sp} {
+        set handle [open [file join $root $path]]
+        set text [read $handle]
+        close $handle
+        set text [string map [list {$ROOT/spice/channel.spice} channel.spice {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root] $text]
+        if {[file extension $path] eq ".spice"} { sim::write [file join $dir [file tail $path]] $text }
+    }
+    return [join [lrange [split $text \n] 1 end] \n]
+}

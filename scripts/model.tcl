@@ -41,29 +41,25 @@ plot::png [file join $plots transfer.png] "Code error against Vin x 4096 at tt (
     [list "transistors (model_agree)" [file join $out transfer_channel.txt] 1:3 points]] linear {-3 3}
 
 # settling of the 0.5 V flip, from the same block run's deck with the waveform written out
-set deck [model::read_file [file join $dir settling.sp]]
-foreach {old new} {
+set deck [model::edit [model::read_file [file join $dir settling.sp]] {
     {set cases = ( flip cyclic_zero )} {set cases = ( flip )}
     {  echo "settle_{$case}_ns = $&settle"} {  echo "settle_{$case}_ns = $&settle"
   let time_ns = 1e9*(time - tb)
   let error_uv = 1e6*(output - vfinal_$case)
   wrdata settling_wave.txt error_uv}
-} {
-    if {[string first $old $deck] < 0} { error "the settling deck has no line '$old'" }
-    set deck [string map [list $old $new] $deck]
-}
+} "the settling deck"]
 sim::write [file join $dir settling_wave.sp] $deck
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
 set handle [open [file join $dir .spiceinit] a]
 puts $handle "set num_threads=1\nset xtrtol=7"
 close $handle
 set env(PDK) ihp-sg13g2
-exec sh -c "cd '$dir' && ngspice -b settling_wave.sp > settling_wave.log 2>&1"
-set problems [sim::errors [model::read_file [file join $dir settling_wave.log]]]
-if {[llength $problems]} { error "the settling run failed: [lindex $problems 0]" }
+cd $dir
+set text [sim::ngspice settling_wave.sp]
+cd $root
 
 # wrdata writes time and value; keep the measured phase, in ns from its start
-set figures [measure::figures [model::read_file [file join $dir settling_wave.log]]]
+set figures [measure::figures $text]
 set lines {}
 set start [expr {[measure::number $figures tbegin_flip]}]
 foreach line [split [model::read_file [file join $dir settling_wave.txt]] \n] {

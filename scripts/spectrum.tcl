@@ -8,11 +8,7 @@ cd $root
 set out [file join $root build spectrum]
 set plots [file join $root doc plots]
 file mkdir $out $plots
-set conversions 4096
-set cycles 93
-set frequency [expr {$cycles * 1.2288e6 / 24 / $conversions}]
-set amplitude [expr {0.5 * pow(10, -1 / 20.0)}]
-set sine [list sine $amplitude $frequency $conversions]
+lassign [model::sndr_sine] sine cycles
 
 # spectrum at tt
 set dir [model::signoff_run model_sndr tt [file join $out tt]]
