@@ -151,6 +151,8 @@ let missing = 0
 let finished = 0
 let final_strobe = 0
 let retries = 0
+let retuned = 0
+let moved = 0
 
 * One step a phase: run to 100 ns after the strobe, read the output at the strobe and the
 * latched decisions, then set the input of this phase.
@@ -233,7 +235,11 @@ while k < count
   * 1 mV staircase, where the first level beyond gives the threshold. A staircase that is
   * beyond at its first level starts again 8 mV lower, up to four times: under mismatch the
   * bisection's large input steps can read a threshold more than 10 mV high, which the
-  * staircase on a constant input does not confirm.
+  * staircase on a constant input does not confirm. The staircase's input comes from a drift
+  * read after a large input step, which an integrator whose two sides differ in gain reads
+  * wrongly (a P-side feedback capacitance 12.5% small gave steps of 0.13 mV that ran out of
+  * phases). So the first step that runs on the staircase's own input alone measures the step,
+  * and a step more than half a unit off sets the input once from it.
   let restart = 0
   if stage = 3
     if beyond > 0
@@ -267,6 +273,15 @@ while k < count
       end
       let ended = 1
     else
+      if steps > 0
+        if retuned = 0
+          let moved = x - last_x
+          if abs(moved - unit_step) > unit_step/2
+            let stair = stair + 2*sign*(unit_step - moved)
+            let retuned = 1
+          end
+        end
+      end
       let last_x = x
       let steps = steps + 1
       if x > ceiling
@@ -301,6 +316,7 @@ while k < count
       let drive = stair
       let stage = 3
       let steps = 0
+      let retuned = 0
     end
     if moving = 0
       let stair = 2*(sign*unit_step - drift)

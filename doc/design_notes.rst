@@ -654,14 +654,26 @@ places later. The testbench counted a conversion at every CLKO edge with the pha
 also happens while the release synchroniser still holds the sequencer in reset. It now counts
 only once the synchroniser has released.
 
-**A planted slip that the model's parameter runs cannot take.** The circuit fault aimed at the
-model draws one unit of the P-side C2 7 um long. The model with C2 at three quarters of C1 reads
-44.7 dB at tt, and in the whole CI run of commit 45ef747 model_sndr read 44.9 dB at ss_cold and
-44.7 dB at ff_cold with the slip. At tt and ss_hot the comparator bench of its parameter runs
-ended its search without a threshold. Its search sets the input on the assumption that each
-counting phase adds (Vin[p] + Vin[p-1])/4 to the output, which the slip changes on one side,
-and this was not examined further. model_sndr stopped without a figure at those two corners, so
-signoff does not count the fault as caught, and it stays in ``signoff/pending``.
+**A planted slip that the comparator bench could not search through.** The circuit fault aimed
+at the model draws one unit of the P-side C2 7 um long, so the P side's feedback capacitance in
+counting is 3.5 units against 4. In the whole CI runs of commits 45ef747 and 84cdf5f, model_sndr
+read 44.9 dB at ss_cold and 44.7 dB at ff_cold with the slip, but at tt and ss_hot comp_threshold
+in the model's parameter runs ended without a threshold ("the search did not end within its
+phases"), so signoff saw no figure there and did not count the fault as caught.
+
+Cause, from a copy of the fault run's comparator deck at tt that echoed each phase: comp_threshold
+sets its staircase input from the drift that it reads in the phase after a large input step, on
+the assumption that each counting phase adds (Vin[p] + Vin[p-1])/4. With the two sides' gains
+unequal, that drift read 0.85 mV where the core drifts by about 0.02 mV, so the staircase input
+was 0.3 mV and the output rose 0.13 mV a phase instead of 1 mV. The high comparator's staircase
+was still 1.2 mV below its threshold when the 44 phases ran out.
+
+Fix, in the bench: the first staircase step that runs on the staircase's own input alone
+measures the step, and a step more than half a unit off sets the input once from it. On the
+same faulted deck at tt both thresholds are found (130.61 mV and -130.82 mV, 36 phases), and the
+unfaulted deck at tt prints the same figures as in the CI run of 84cdf5f (131.541 mV, -131.271
+mV, 20 phases), since its steps are within half a unit and the retune does not act. `signoff
+sim` model_sndr at tt on a copy with the slip reads 44.76 dB against 66 dB.
 
 **Sequencer power over its budget.** logic_flow reads 20.9 uW at the typical Liberty (474 cells,
 44 flip-flops), against 10 uW in the plan, and 7.4 uW with no input activity, most of it the

@@ -481,9 +481,11 @@ the supply ramp.
 One conversion read as waveforms
 --------------------------------
 
-A copy of the convert deck (0.2 V at tt, the present tree) saved the ota's inner nodes, the
-core's plates and the virtual grounds, and the figures below cover the 48 phases of the
-conversion. It read code 820 in 187.8 s of ngspice.
+A copy of the convert deck (0.2 V at tt) saved the ota's inner nodes, the core's plates and the
+virtual grounds, and the figures below cover the 48 phases of the conversion. It read code 820 in
+187.8 s of ngspice. The same reading was repeated on the tree of commit ae9e1f4 (the deck that
+``signoff sim signoff/birca.toml convert --corner tt --at vin=0.2`` wrote, with those nodes
+saved): code 820 in 198.4 s, and every range in the table within 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -509,6 +511,13 @@ conversion. It read code 820 in 187.8 s of ngspice.
 
 Every cascode conducts through every phase, C3's plates sit at VCM until the first cyclic step,
 and both common modes stay well inside their budgets.
+
+The second reading also covered the start-up reset before the conversion. About 1 us after the
+supply ramp ends (at 3.0 us, with the clock running since 1.0 us) the output common mode dips to
+0.057 V and VCMI to 0.126 V, and both are back at 0.60 V and 0.205 V by 3.5 us, 3.2 us before
+counting starts. This is the bias cell and the ota's switched-capacitor common-mode loop starting
+up in reset; it does not reach the conversion. In the reset after the conversion C3's plates
+come back from the cyclic steps to VCM (0.599 V to 0.601 V) within that reset.
 
 Comparator threshold bench, former and present
 ----------------------------------------------
