@@ -670,10 +670,13 @@ was still 1.2 mV below its threshold when the 44 phases ran out.
 
 Fix, in the bench: the first staircase step that runs on the staircase's own input alone
 measures the step, and a step more than half a unit off sets the input once from it. On the
-same faulted deck at tt both thresholds are found (130.61 mV and -130.82 mV, 36 phases), and the
-unfaulted deck at tt prints the same figures as in the CI run of 84cdf5f (131.541 mV, -131.271
-mV, 20 phases), since its steps are within half a unit and the retune does not act. `signoff
-sim` model_sndr at tt on a copy with the slip reads 44.76 dB against 66 dB.
+same faulted deck both thresholds are found at tt (130.61 mV and -130.82 mV, 36 phases) and at
+ss_hot (128.19 mV and -128.56 mV, 31 phases), and the unfaulted deck at tt prints the same
+figures as in the CI run of 84cdf5f (131.541 mV, -131.271 mV, 20 phases), since its steps are
+within half a unit and the retune does not act. ``signoff sim`` model_sndr at tt on a copy with
+the slip reads 44.76 dB against 66 dB, and in the whole CI run of commit 79cddec signoff caught
+the slip through sndr at all four corners (44.66 dB to 44.92 dB), with every comp_threshold run
+of the row, its 30 mismatch samples included, printing the same thresholds as before.
 
 **Sequencer power over its budget.** logic_flow reads 20.9 uW at the typical Liberty (474 cells,
 44 flip-flops), against 10 uW in the plan, and 7.4 uW with no input activity, most of it the

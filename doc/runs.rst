@@ -706,3 +706,15 @@ on commit ad84e79, was stopped once the first had shown the fault. The third, on
 passed in 3,610 s of wall time with both configurations in SIGNOFF OPEN, and its figures are the
 README's and the datasheet's. signoff started model_agree after most other benches, so its four
 channel runs (1,122 s to 1,214 s each) and the C2 fault's reruns set the end of the run.
+
+After comp_threshold's staircase retune (``doc/design_notes.rst``, Model and sequencer), the
+whole ``.ci/run`` on a fresh clone of commit 79cddec passed in 4,315 s of wall time, with
+birca.toml in SIGNOFF PASS (19 of 19 rows, 3 of 3 faults) and integrator_core.toml in SIGNOFF
+OPEN. The planted C2 slip was caught: model_sndr read 44.66 dB (ff_cold) to 44.92 dB with it.
+Every row's text in both reports is the same as in the run of commit 84cdf5f, and each
+comp_threshold run printed the same phases and thresholds, yet the runs took more CPU:
+comp_threshold's mismatch samples 132 s to 260 s against 93 s to 178 s, channel_dc 1,266 s to
+1,308 s against 922 s to 954 s, cs_mismatch 2,490 s, int_settle on the extraction 594 s to
+613 s. Nothing else ran on the machine during it, so the host itself was slower on this occasion;
+the cause was not looked into further. ngspice CPU: 23,901 s (birca.toml) and 4,551 s
+(integrator_core.toml).

@@ -51,10 +51,12 @@ as extracted only once every cell of its bench is drawn, and the rows themselves
 `signoff/pending` with that reason. The datasheet (`doc/datasheet.rst`) holds the same table
 with the plots.
 
-"CI" is the whole `.ci/run` on a fresh clone of commit 84cdf5f with an empty HOME: it passed in
-3,610 s of wall time on 8 cores, with birca.toml (3,594 s) and integrator_core.toml (1,048 s)
-in SIGNOFF OPEN, and 18,750 s and 3,533 s of ngspice CPU in their runs. The commits after it
-change documents and the texts of open items only.
+"CI" is the whole `.ci/run` on a fresh clone of commit 79cddec with an empty HOME: it passed in
+4,315 s of wall time on 8 cores, with birca.toml in SIGNOFF PASS (4,292 s) and
+integrator_core.toml in SIGNOFF OPEN (1,362 s), and 23,901 s and 4,551 s of ngspice CPU in their
+runs. Every row's figure is the same as in the CI run of commit 84cdf5f (3,610 s of wall time);
+the runs took more CPU on this occasion with the same phases and steps (`doc/runs.rst`, Whole CI
+runs). The commits after it change documents and the texts of open items only.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -97,8 +99,8 @@ The drawn core passes the kit's KLayout DRC deck and LVS, with 104,270 um2 for t
 (`tests/faults/core_c2_virtual_ground.patch`). The planted comparator fault
 (`tests/faults/comparator_half_reference_pair.patch`) is caught through comparator_nominal, and
 the sequencer's planted fault (`tests/faults/sequencer_code_wraps.patch`) through logic_bench.
-The planted C2 slip (`tests/faults/core_c2_unit_short.patch`) is aimed at sndr through the
-model: `signoff sim` model_sndr at tt on a copy with the slip read 44.76 dB against 66 dB. The
+The planted C2 slip (`tests/faults/core_c2_unit_short.patch`) is caught through sndr: with it,
+model_sndr reads 44.66 dB to 44.92 dB at the four corners against 66 dB. The
 layout's picture is `doc/integrator_core_layout.png` (`make layout-png`). The breakpoint grid,
 one conversion read as waveforms, the crossed corners, the clock generator's order at every
 corner, the OTA under mismatch and the channel over 40 mismatch samples are in `doc/runs.rst`.
