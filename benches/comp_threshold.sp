@@ -238,8 +238,8 @@ while k < count
   * staircase on a constant input does not confirm. The staircase's input comes from a drift
   * read after a large input step, which an integrator whose two sides differ in gain reads
   * wrongly (a P-side feedback capacitance 12.5% small gave steps of 0.13 mV that ran out of
-  * phases). So the first step that runs on the staircase's own input alone measures the step,
-  * and a step more than half a unit off sets the input once from it.
+  * phases). So each step that runs on the staircase's own input alone is measured, and the
+  * first one more than half a unit off sets the input once from it.
   let restart = 0
   if stage = 3
     if beyond > 0

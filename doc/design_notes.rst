@@ -668,8 +668,8 @@ unequal, that drift read 0.85 mV where the core drifts by about 0.02 mV, so the 
 was 0.3 mV and the output rose 0.13 mV a phase instead of 1 mV. The high comparator's staircase
 was still 1.2 mV below its threshold when the 44 phases ran out.
 
-Fix, in the bench: the first staircase step that runs on the staircase's own input alone
-measures the step, and a step more than half a unit off sets the input once from it. On the
+Fix, in the bench: each staircase step that runs on the staircase's own input alone is
+measured, and the first one more than half a unit off sets the input once from it. On the
 same faulted deck both thresholds are found at tt (130.61 mV and -130.82 mV, 36 phases) and at
 ss_hot (128.19 mV and -128.56 mV, 31 phases), and the unfaulted deck at tt prints the same
 figures as in the CI run of 84cdf5f (131.541 mV, -131.271 mV, 20 phases), since its steps are
