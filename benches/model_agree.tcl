@@ -21,8 +21,8 @@ dict set parameters CYCLIC_NOISE_V 0.0
 model::print_parameters $parameters
 
 close $channel
-set text [model::read_file [file join $dir channel.log]]
-set status [string trim [model::read_file [file join $dir channel.rc]]]
+set text [sim::read [file join $dir channel.log]]
+set status [string trim [sim::read [file join $dir channel.rc]]]
 set problems [sim::errors $text]
 if {$status ne "0" || [llength $problems]} { error "the channel failed: exit $status [lrange $problems 0 3]" }
 set figures [measure::figures $text]

@@ -4,13 +4,6 @@ namespace eval model {
     variable boltzmann 1.380649e-23
 }
 
-proc model::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Text with each edit {old new} made, where every old text must be found
 proc model::edit {text edits name} {
     foreach {old new} $edits {
@@ -34,7 +27,7 @@ proc model::sndr_sine {} {
 # replace the title line, and each edit must find its text.
 proc model::deck {dir name bench edits} {
     variable root
-    set lines [split [model::read_file [file join $root benches $bench]] \n]
+    set lines [split [sim::read [file join $root benches $bench]] \n]
     set body [model::edit [join [lrange $lines 1 end] \n] $edits $bench]
     set body [string map [list {$ROOT} $root] $body]
     set path [file join $dir $name.sp]
@@ -185,7 +178,7 @@ proc model::run {dir parameters stimulus} {
     if {[regexp -nocase {error} $output] || ![regexp {model: (\d+) conversions} $output -> count]} {
         error "the model run failed: $output"
     }
-    set codes [split [string trim [model::read_file [file join $dir codes.txt]]] \n]
+    set codes [split [string trim [sim::read [file join $dir codes.txt]]] \n]
     if {[llength $codes] != $count} { error "the model wrote [llength $codes] codes for $count conversions" }
     foreach code $codes {
         if {![string is integer -strict $code]} { error "the model wrote a code '$code'" }
@@ -202,7 +195,7 @@ proc model::print_parameters {parameters} {
 # Parameters back from a model_params.svh that model::write_parameters wrote
 proc model::read_parameters {path} {
     set parameters [dict create]
-    foreach line [split [model::read_file $path] \n] {
+    foreach line [split [sim::read $path] \n] {
         if {[string match //* $line] || [string trim $line] eq ""} continue
         if {![regexp {^localparam (real|int) (\w+) = (\S+);$} $line -> type name value]} {
             error "unreadable line in $path: $line"

@@ -17,13 +17,19 @@ proc sim::errors {text} {
 proc sim::ngspice {deck} {
     set log [file rootname $deck].log
     set status [catch {exec stdbuf -oL ngspice -b $deck >& $log} message]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [sim::read $log]
     set problems [sim::errors $text]
     if {$status || [llength $problems]} {
         error "ngspice failed on [file tail $deck]: [join [lrange [concat $problems [list $message]] 0 4] {; }]"
     }
+    return $text
+}
+
+# (::read, because read inside this namespace is this proc)
+proc sim::read {path} {
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
     return $text
 }
 
@@ -35,22 +41,17 @@ proc sim::write {path text} {
 
 # The cells that signoff gives a command bench, as one netlist text
 proc sim::signoff_netlist {} {
-    set handle [open $::env(SIGNOFF_NETLIST)]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [sim::read $::env(SIGNOFF_NETLIST)]
 }
 
 # The channel and its fixture in a run folder, with the project's path filled in, and the
 # channel_dc stimulus after its title line, for command benches that run the channel themselves
 proc sim::channel_files {root dir} {
-    set text {}
-    foreach path {spice/channel.spice benches/channel_fixture.spice benches/channel_dc.sp} {
-        set handle [open [file join $root $path]]
-        set text [read $handle]
-        close $handle
-        set text [string map [list {$ROOT/spice/channel.spice} channel.spice {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root] $text]
-        if {[file extension $path] eq ".spice"} { sim::write [file join $dir [file tail $path]] $text }
+    set fill [list {$ROOT/spice/channel.spice} channel.spice \
+        {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root]
+    foreach path {spice/channel.spice benches/channel_fixture.spice} {
+        sim::write [file join $dir [file tail $path]] [string map $fill [sim::read [file join $root $path]]]
     }
-    return [join [lrange [split $text \n] 1 end] \n]
+    set stimulus [string map $fill [sim::read [file join $root benches channel_dc.sp]]]
+    return [join [lrange [split $stimulus \n] 1 end] \n]
 }

@@ -11,7 +11,7 @@ file mkdir $plots
 set dir [model::signoff_run model_agree tt [file join $out signoff]]
 file mkdir $out
 set parameters [model::read_parameters [file join $dir model_params.svh]]
-set figures [measure::figures [model::read_file [file join $dir command.log]]]
+set figures [measure::figures [sim::read [file join $dir command.log]]]
 puts "model_agree at tt: [measure::number $figures difference_lsb] LSB"
 
 # dense transfer on the model, noise off as in model_agree, against the ideal code
@@ -28,7 +28,7 @@ foreach input $inputs code $codes {
 sim::write [file join $out transfer_model.txt] "[join $lines \n]\n"
 puts [format "model: largest code error from Vin x 4096 within +-0.45 V: %.2f LSB" $worst]
 
-set channel [measure::figures [model::read_file [file join $dir channel.log]]]
+set channel [measure::figures [sim::read [file join $dir channel.log]]]
 set lines {}
 foreach input [measure::series $channel vin 7] code [measure::series $channel code 7] {
     lappend lines [format "%.4f %.0f %.3f" $input $code [expr {$code - $input * 4096}]]
@@ -41,7 +41,7 @@ plot::png [file join $plots transfer.png] "Code error against Vin x 4096 at tt (
     [list "transistors (model_agree)" [file join $out transfer_channel.txt] 1:3 points]] linear {-3 3}
 
 # settling of the 0.5 V flip, from the same block run's deck with the waveform written out
-set deck [model::edit [model::read_file [file join $dir settling.sp]] {
+set deck [model::edit [sim::read [file join $dir settling.sp]] {
     {set cases = ( flip cyclic_zero )} {set cases = ( flip )}
     {  echo "settle_{$case}_ns = $&settle"} {  echo "settle_{$case}_ns = $&settle"
   let time_ns = 1e9*(time - tb)
@@ -62,7 +62,7 @@ cd $root
 set figures [measure::figures $text]
 set lines {}
 set start [expr {[measure::number $figures tbegin_flip]}]
-foreach line [split [model::read_file [file join $dir settling_wave.txt]] \n] {
+foreach line [split [sim::read [file join $dir settling_wave.txt]] \n] {
     if {[llength $line] < 2} continue
     lassign $line time value
     set since [expr {1e9 * ($time - $start)}]

@@ -12,7 +12,7 @@ lassign [model::sndr_sine] sine cycles
 
 # spectrum at tt
 set dir [model::signoff_run model_sndr tt [file join $out tt]]
-set figures [measure::figures [model::read_file [file join $dir command.log]]]
+set figures [measure::figures [sim::read [file join $dir command.log]]]
 set sndr [measure::number $figures sndr_db]
 plot::png [file join $plots spectrum.png] [format "Model spectrum at tt, 1.1625 kHz at -1 dBFS, 4096 conversions: SNDR %.1f dB" $sndr] \
     "frequency / conversion rate" "power (dBFS)" [list [list "model_sndr" [file join $dir spectrum.txt] 2:3 lines]] \
