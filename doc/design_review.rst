@@ -66,8 +66,11 @@ Serious findings
      - Ten channel runs at 12 minutes each would take CI past 30 minutes.
      - serious
      - One conversion is timed by ``make convert``, and the channel decks use the step
-       control recorded in ``doc/design_notes.rst``. The budget is not met yet: about
-       10 minutes a conversion on a loaded machine (``doc/runs.rst``).
+       control recorded in ``doc/design_notes.rst``. The budget is not met yet: channel_dc
+       took 922 s to 954 s of ngspice for eight conversions a corner in the CI run of commit
+       84cdf5f, about 117 s a conversion against 60 s, and the signoff sim behind ``make
+       convert`` took 182.3 s at tt on commit ae9e1f4 for the supply ramp, 12 reset phases and
+       one conversion (``signoff/pending``, conversion_cpu_time).
      - ``make convert`` prints the wall time, and CI prints the wall time of each
        sign-off run.
    * - R7
