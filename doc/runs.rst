@@ -718,3 +718,10 @@ comp_threshold's mismatch samples 132 s to 260 s against 93 s to 178 s, channel_
 613 s. Nothing else ran on the machine during it, so the host itself was slower on this occasion;
 the cause was not looked into further. ngspice CPU: 23,901 s (birca.toml) and 4,551 s
 (integrator_core.toml).
+
+The whole ``.ci/run`` on a fresh clone of commit a6ecb28 (``sim::read`` and a plainer
+``sim::channel_files``, whose files were checked byte-identical beforehand) passed in 3,871 s of
+wall time, with birca.toml in SIGNOFF PASS and integrator_core.toml in SIGNOFF OPEN, and every
+row and fault item the same as in the run of commit 79cddec. ngspice CPU: 21,086 s and 3,613 s;
+channel_dc 945 s to 973 s a corner, model_agree 1,322 s to 1,392 s, comp_threshold's mismatch
+samples 102 s to 169 s, cs_mismatch 1,893 s. These figures are the README's.

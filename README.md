@@ -51,12 +51,12 @@ as extracted only once every cell of its bench is drawn, and the rows themselves
 `signoff/pending` with that reason. The datasheet (`doc/datasheet.rst`) holds the same table
 with the plots.
 
-"CI" is the whole `.ci/run` on a fresh clone of commit 79cddec with an empty HOME: it passed in
-4,315 s of wall time on 8 cores, with birca.toml in SIGNOFF PASS (4,292 s) and
-integrator_core.toml in SIGNOFF OPEN (1,362 s), and 23,901 s and 4,551 s of ngspice CPU in their
-runs. Every row's figure is the same as in the CI run of commit 84cdf5f (3,610 s of wall time);
-the runs took more CPU on this occasion with the same phases and steps (`doc/runs.rst`, Whole CI
-runs). The commits after it change documents and the texts of open items only.
+"CI" is the whole `.ci/run` on a fresh clone of commit a6ecb28 with an empty HOME: it passed in
+3,871 s of wall time on 8 cores, with birca.toml in SIGNOFF PASS (3,857 s) and
+integrator_core.toml in SIGNOFF OPEN (1,061 s), and 21,086 s and 3,613 s of ngspice CPU in their
+runs. Every row's figure is the same as in the CI runs of commits 84cdf5f and 79cddec
+(`doc/runs.rst`, Whole CI runs). The commits after it change documents and the texts of open
+items only.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -90,9 +90,9 @@ Beside the rows, the same CI run printed these figures.
 | OTA input common mode against VCMI over seven conversions | -24.2 mV to +41.2 mV | CI, channel_dc at every corner |
 | Gain at VCM +- 0.21 V on each output | 66.4 dB at ss_hot, 70.7 dB to 74.7 dB elsewhere | CI, ota_ac |
 | OTA input noise, 12.5 Hz to 40 kHz | 22.6 uV (ff_cold) to 28.8 uV (ss_hot) | CI, ota_ac |
-| ngspice CPU of a channel_dc run | 922 s to 954 s for eight conversions | CI, channel_dc |
-| ngspice CPU of a model_agree run (its channel and block runs) | 1,122 s to 1,214 s | CI, model_agree |
-| ngspice CPU of a comp_threshold sample | 93 s to 178 s | CI, comp_threshold |
+| ngspice CPU of a channel_dc run | 945 s to 973 s for eight conversions | CI, channel_dc |
+| ngspice CPU of a model_agree run (its channel and block runs) | 1,322 s to 1,392 s | CI, model_agree |
+| ngspice CPU of a comp_threshold sample | 102 s to 169 s | CI, comp_threshold |
 
 The drawn core passes the kit's KLayout DRC deck and LVS, with 104,270 um2 for the core and
 18,752 um2 for the ota, and lvs catches its planted fault
