@@ -35,6 +35,12 @@ Xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb stb clko vdd 0 clockgen
 Vgrid grid 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 20n 0 {tphase} 0) r=0 td={tclk - 1n}
 Rgrid grid 0 1k
 
+* Breakpoints every 1 ns from 40 ns before the measured phase to its end, so that no step is
+* longer. The tail and the final value moved by up to half the band with 20 ns steps.
+.param fine=1n
+Vfine fine 0 pwl(0 0 {fine} 1 {2*fine} 0) r=0 td={tstart - 40n}
+Rfine fine 0 1k
+
 * modes change in the gap, 5 ns after the clock edge
 Vres res_s 0 pwl(0 0 {tramp} {vdd} {tcount + 5n} {vdd} {tcount + 6n} 0)
 Vcnt cnt_s 0 pwl(0 0 {tcount + 5n} 0 {tcount + 6n} {vdd} {count_end + 5n} {vdd} {count_end + 6n} {(1 - cyclic)*vdd})
@@ -86,7 +92,7 @@ Cql ql 0 20f
 * of the first, 0.025% of the output step of the 0.5 V flip (about 60 uV). settle_ns is the
 * worst of the three counting cases, the 0.5 V step of the specification's row, and
 * settle_cyclic_ns the worst of the two cyclic steps. reltol is 1e-4 up to the measured phase
-* and 1e-5 in it.
+* and 1e-5 in it, where the steps are at most 1 ns.
 *
 * boost_min_v is the lowest regulated-cascode gate (boost_n, boost_p) from the reset phases to
 * the end of each measured phase, and cascode_vgs_min_v the lowest gate-source voltage of those

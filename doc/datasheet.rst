@@ -119,7 +119,7 @@ corner.
      - ota_ac in both configurations
    * - Settling to 0.025% (settling, core_settling)
      - at most 350 ns
-     - 330.2 ns on the schematic, 346.2 ns on the extracted core
+     - 343.8 ns on the schematic; 360.3 ns on the extracted core, missed
      - ss_cold
      - schematic, extracted core
      - int_settle in both configurations
@@ -161,7 +161,7 @@ corner.
      - comp_threshold
    * - First cyclic step (cyclic_settling, project row)
      - at most 350 ns
-     - 327.0 ns on the schematic; 393.1 ns on the extracted core, missed
+     - 339.1 ns on the schematic; 404.8 ns on the extracted core, missed
      - ss_cold
      - schematic, extracted core
      - int_settle in both configurations

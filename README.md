@@ -64,9 +64,9 @@ items only.
 | transfer_error | 0.333 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
 | power | 89.6 uW on transistors (56.7 uW to 111.0 uW over the corners), 110.5 uW with the sequencer's 20.9 uW from the flow | at most 120 uW | tt | schematic, flow | CI, channel_dc and logic_flow |
 | ota_gain | 71.07 dB on the schematic, 71.07 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
-| settling | 330.2 ns (289.8 ns to 330.2 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
-| core_settling | 346.2 ns (304.9 ns to 346.2 ns) | at most 350 ns | ss_cold | extracted core | CI, integrator_core.toml |
-| cyclic_settling (project row) | 327.0 ns on the schematic (125.2 ns to 327.0 ns); 393.1 ns on the extracted core, open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
+| settling | 343.8 ns (306.0 ns to 343.8 ns) | at most 350 ns | ss_cold | schematic | signoff sim of int_settle at each corner, commit of the 1 ns step |
+| core_settling | 360.3 ns at ss_cold and 352.9 ns at ss_hot, open; tt and ff_cold not rerun | at most 350 ns | ss_cold | extracted core | signoff sim of int_settle, integrator_core.toml |
+| cyclic_settling (project row) | 339.1 ns on the schematic (139.9 ns to 339.1 ns); 404.8 ns on the extracted core at ss_cold, open | at most 350 ns | ss_cold | schematic, extracted core | signoff sim of int_settle in both configurations |
 | phase_margin | 86.27 deg on the schematic, 86.45 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
 | cm_phase_margin | 78.19 deg on the schematic, 82.69 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
 | booster_phase_margin (project row) | 82.71 deg on the schematic, 83.39 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, ota_loops in both configurations |
