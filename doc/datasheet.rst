@@ -122,7 +122,7 @@ corner.
      - 343.8 ns on the schematic; 360.3 ns on the extracted core, missed
      - ss_cold
      - schematic, extracted core
-     - int_settle in both configurations
+     - int_settle in both configurations, signoff sim with 1 ns steps
    * - Loop phase margin (phase_margin)
      - at least 60 deg
      - 86.27 deg on the schematic, 86.45 deg on the extracted core
@@ -164,7 +164,7 @@ corner.
      - 339.1 ns on the schematic; 404.8 ns on the extracted core, missed
      - ss_cold
      - schematic, extracted core
-     - int_settle in both configurations
+     - int_settle in both configurations, signoff sim with 1 ns steps
    * - SNDR, 1.1625 kHz at -1 dBFS (sndr)
      - at least 66 dB
      - 69.85 dB (70.27 dB at tt)

@@ -684,9 +684,10 @@ clock tree and the flip-flops. The channel stays within its 120 uW with it, and 
 in ``signoff/pending`` (sequencer_power).
 
 **int_settle read its band crossing early with 20 ns steps.** Its transient allowed steps of up
-to 20 ns through the settling tail, so the waveform there was coarse: on the extracted core at
-ss_cold the flip case read 339.2 ns with 20 ns steps and 354.2 ns with 1 ns, and the final value
-moved by 28 uV, almost half of the 63 uV band. The bench now puts a breakpoint every 1 ns from
+to 20 ns through the settling tail, so the waveform there was coarse and the band's crossing
+was read early: on the extracted core at ss_cold the worst counting case read 346.2 ns with
+20 ns steps (CI run of commit a6ecb28), and the flip case alone reads 354.2 ns with 1 ns steps
+and 354.19 ns with a 1 ns step cap on the .tran line. The bench now puts a breakpoint every 1 ns from
 40 ns before the measured phase to its end. A copy with 0.5 ns read the same figures within
 0.05 ns at ss_cold (360.3 ns for the level step to -1, 404.8 ns for the cyclic step with
 d = +1). With the corrected step the extracted core misses 350 ns at ss_cold (360.3 ns) and at
