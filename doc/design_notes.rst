@@ -692,4 +692,34 @@ and 354.19 ns with a 1 ns step cap on the .tran line. The bench now puts a break
 0.05 ns at ss_cold (360.3 ns for the level step to -1, 404.8 ns for the cyclic step with
 d = +1). With the corrected step the extracted core misses 350 ns at ss_cold (360.3 ns) and at
 ss_hot (352.9 ns), and the schematic holds at 343.8 ns. The tail is the sensor's recovery from
-the flip kick (above), and the circuit repair is still open.
+the flip kick (above); three attempts at a repair follow.
+
+**Counting settling on the extraction: three attempts, none landed (open).** Copies of
+int_settle outside the project, on the extracted ota and core at ss_cold with 1 ns steps, each
+printing the sensor's error against the end of the phase, gave the diagnosis. The sensor's error
+decays with 49.1 ns, that is 20 kOhm with 2.46 pF: its 2 pF, Cu with 326 fF at cap wcs, and
+about 130 fF more. With all extracted wiring capacitance of the input-side plates IAL and IBL
+(41 fF each) deleted, the flip case read 342.0 ns against 354.2 ns and the level step to -1,
+read against its own band, 10.8 ns less; deleting the wiring of INP and INN instead gave 351.0 ns, and doubling the
+input gates 352.9 ns. In the copy of attempt 2 below, the virtual grounds stayed 91 mV to
+133 mV apart from 6 ns to 30 ns into the phase and 31 mV apart at 50 ns while the ota slewed its
+step; while they are apart the input capacitor draws less from the sensor, which must give that
+charge later. The attempts, each
+read on the flip case and the level step to -1 with the flip's band:
+
+1. Layout: the tracks of IAL, IBL, INP and INN with two empty tracks on each side and their
+   trunks 3 um from the next. IAL fell from 41.3 fF to 36.7 fF, part of the coupling moving to
+   VSS and the clocks; 352.8 ns and 358.9 ns.
+2. Charge sharing: a 4 um / 8 um gate between IAL and IBL, closed for a window at the start of
+   each phase while the top plates are already on the virtual grounds, so that the two bottom
+   plates meet near VCM and the sensor gives about half the charge; the input gates close only
+   after the window (40 devices, a slow inverter with a 4 um x 2 um gate load). The plates met
+   within 8 ns, but the input gates closed 16 ns after P1; 350.5 ns and 360.8 ns.
+3. The same with the slow inverter's load cut to 1.8 um x 2 um; 349.8 ns and 360.2 ns.
+
+None met 350 ns in the level step, so none landed, and core_settling stays in
+``signoff/pending`` at 360.3 ns. Two diagnoses on the copy of attempt 3 point at the next step:
+with the wiring of IAL and IBL deleted it read 333.3 ns and 345.0 ns, and without the 0.3 pF
+between the outputs (the ota slewing faster, its loop not checked) 336.2 ns and 344.4 ns. A
+hand placement that puts the input gates and the sharing gate against the input capacitors,
+with faster slewing at ss_cold within the power row, is the next step.

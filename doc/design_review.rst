@@ -324,3 +324,8 @@ fresh clone with each bench's ngspice CPU).
        regeneration.
      - Every bench prints ``cpu_s``, and ``make test`` prints each run's CPU seconds and each
        configuration's wall time.
+   * - STEP
+     - int_settle's 20 ns steps read the extracted core's settling early: 346.2 ns, not 360.3 ns.
+     - serious
+     - A breakpoint every 1 ns through the measured phase; the miss stays pending.
+     - int_settle, both configurations; a 0.5 ns copy agreed.

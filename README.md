@@ -65,7 +65,7 @@ items only.
 | power | 89.6 uW on transistors (56.7 uW to 111.0 uW over the corners), 110.5 uW with the sequencer's 20.9 uW from the flow | at most 120 uW | tt | schematic, flow | CI, channel_dc and logic_flow |
 | ota_gain | 71.07 dB on the schematic, 71.07 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
 | settling | 343.8 ns (306.0 ns to 343.8 ns) | at most 350 ns | ss_cold | schematic | signoff sim of int_settle at each corner, commit of the 1 ns step |
-| core_settling | 360.3 ns at ss_cold and 352.9 ns at ss_hot, open; tt and ff_cold not rerun | at most 350 ns | ss_cold | extracted core | signoff sim of int_settle, integrator_core.toml |
+| core_settling | 360.3 ns at ss_cold and 352.9 ns at ss_hot, open after three attempts; tt and ff_cold not rerun | at most 350 ns | ss_cold | extracted core | signoff sim of int_settle, integrator_core.toml |
 | cyclic_settling (project row) | 339.1 ns on the schematic (139.9 ns to 339.1 ns); 404.8 ns on the extracted core at ss_cold, open | at most 350 ns | ss_cold | schematic, extracted core | signoff sim of int_settle in both configurations |
 | phase_margin | 86.27 deg on the schematic, 86.45 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
 | cm_phase_margin | 78.19 deg on the schematic, 82.69 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
