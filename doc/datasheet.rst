@@ -29,7 +29,9 @@ Ports
      - 1.08 V to 1.32 V
    * - INP, INN
      - analog in
-     - Differential input, +-0.5 V full scale. The floating input pair rejects the common mode.
+     - Differential input, +-0.5 V full scale, centred on VCM (VDD/2), the input common mode of
+       every Performance row. The floating input pair rejects the common mode in the transfer
+       but not in the settling (Operating conditions, Source).
    * - VREFP, VREFN
      - analog in
      - VCM + 0.25 V and VCM - 0.25 V from the chip's reference
@@ -67,7 +69,12 @@ Operating conditions
    * - Clock
      - 1.2288 MHz, 2 ns edges through 200 Ohm
    * - Source
-     - Each input through 20 kOhm with 2 pF to ground (the sensor)
+     - Each input through 20 kOhm with 2 pF to ground (the sensor), the pair centred on VCM
+       (VDD/2), where every row is simulated. Away from VCM one input of a 0.5 V step sits
+       nearer mid-rail, where the input switches are slower, and the settling misses 350 ns at
+       ss_cold with the inputs centred on 0.3 V (377.6 ns) and on 0.8 V (380.8 ns), against
+       354.2 ns centred on VCM (int_settle's flip case on the extracted core, in copies with the
+       inputs moved, 1 ns steps).
    * - Conversion rate
      - 51.2 kS/s, one code every 19.53 us
    * - Corners simulated

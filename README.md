@@ -2,7 +2,9 @@
 
 BIRCA is a 12-bit, 51.2 kS/s extended-counting ADC channel for the column readout of a sensor
 array, on IHP SG13G2 with the 1.2 V sg13_lv devices. It runs from 1.08 V to 1.32 V over 0 C to
-85 C with Vref = 0.5 V, so the differential full scale is +-0.5 V. A conversion takes 24 clocks
+85 C with Vref = 0.5 V, so the differential full scale is +-0.5 V, with the inputs centred on
+VCM (VDD/2), where every row is simulated; centred on 0.3 V or 0.8 V the settling misses 350 ns
+at ss_cold (`doc/datasheet.rst`, Operating conditions). A conversion takes 24 clocks
 of 1.2288 MHz: two reset phases, 32 bilinear integrations of a fully floating double-sampling
 integrator, two phases that hold the residue, and twelve cyclic steps in the same hardware. The
 sequencer combines the count and the cyclic bits into an 18-bit raw word and rounds it to a
