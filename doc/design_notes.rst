@@ -683,6 +683,14 @@ of the row, its 30 mismatch samples included, printing the same thresholds as be
 clock tree and the flip-flops. The channel stays within its 120 uW with it, and the item stands
 in ``signoff/pending`` (sequencer_power).
 
+**A clone under a folder with capitals failed CI.** The whole ``.ci/run`` on a fresh clone in
+``/tmp/CI/main`` ended in SIGNOFF FAIL for birca.toml: cs_mismatch and model_agree stopped at
+every corner with 'sequencer.vvp: Unable to open input file' under ``/tmp/ci/main``, because
+``sim::channel_files`` wrote the compiled sequencer's absolute path into the channel netlist and
+ngspice lowercases the netlist. The deck benches passed, as signoff copies that file into each
+run folder. ``sim::channel_files`` now does the same for the command benches: it copies the file
+beside the channel files and names it relatively.
+
 **int_settle read its band crossing early with 20 ns steps.** Its transient allowed steps of up
 to 20 ns through the settling tail, so the waveform there was coarse and the band's crossing
 was read early: on the extracted core at ss_cold the worst counting case read 346.2 ns with

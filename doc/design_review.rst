@@ -329,3 +329,11 @@ fresh clone with each bench's ngspice CPU).
      - serious
      - A breakpoint every 1 ns through the measured phase; the miss stays pending.
      - int_settle, both configurations; a 0.5 ns copy agreed.
+   * - R30
+     - On a clone under a folder with capitals, cs_mismatch and model_agree stopped at every
+       corner: ngspice lowercased the absolute path of the compiled sequencer.
+     - serious
+     - ``sim::channel_files`` copies the compiled sequencer into the run folder and names it
+       relatively, and fails on a project path left in the channel files.
+     - ``tests/test_sim.tcl`` (a root with capitals, a missing compiled file, a path left over)
+       and the whole ``.ci/run`` on a clone under ``/tmp/CI``.

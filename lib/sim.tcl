@@ -44,14 +44,24 @@ proc sim::signoff_netlist {} {
     return [sim::read $::env(SIGNOFF_NETLIST)]
 }
 
-# The channel and its fixture in a run folder, with the project's path filled in, and the
-# channel_dc stimulus after its title line, for command benches that run the channel themselves
+# The channel and its fixture in a run folder, and the channel_dc stimulus after its title line,
+# for command benches that run the channel themselves from that folder. The sequencer's compiled
+# file is copied beside them and named relatively, because ngspice lowercases the path in the
+# netlist, which fails under a folder with capitals in its name.
 proc sim::channel_files {root dir} {
-    set fill [list {$ROOT/spice/channel.spice} channel.spice \
-        {$ROOT/benches/channel_fixture.spice} channel_fixture.spice {$ROOT} $root]
+    set vvp [file join $root build rtl sequencer.vvp]
+    if {![file exists $vvp]} { error "no compiled sequencer at $vvp (make rtl)" }
+    file copy -force $vvp [file join $dir sequencer.vvp]
+    set fill [list {$ROOT/build/rtl/sequencer.vvp} sequencer.vvp \
+        {$ROOT/spice/channel.spice} channel.spice \
+        {$ROOT/benches/channel_fixture.spice} channel_fixture.spice]
     foreach path {spice/channel.spice benches/channel_fixture.spice} {
         sim::write [file join $dir [file tail $path]] [string map $fill [sim::read [file join $root $path]]]
     }
     set stimulus [string map $fill [sim::read [file join $root benches channel_dc.sp]]]
+    foreach text [list $stimulus [sim::read [file join $dir channel.spice]] \
+            [sim::read [file join $dir channel_fixture.spice]]] {
+        if {[string first {$ROOT} $text] >= 0} { error "a project path is left in the channel files" }
+    }
     return [join [lrange [split $stimulus \n] 1 end] \n]
 }
