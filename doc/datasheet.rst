@@ -84,11 +84,12 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows, from the whole CI run (``.ci/run``)
-on a fresh clone of commit 84cdf5f. The figure is the worst over the four corners (30 mismatch
-samples at ss_cold for the comparator threshold). Rows judged on the extraction are simulated
-with the drawn ota and core and the bias cell, clock generator and comparators from their
-schematics. The model's rows take their parameters from the schematics' block runs at the same
-corner.
+on a fresh clone of commit 93a2bf9. Apart from the settling rows, now read with 1 ns steps,
+every row's worst figure is the same as in the run of commit 84cdf5f. The figure is the worst over
+the four corners (30 mismatch samples at ss_cold for the comparator threshold). Rows judged on
+the extraction are simulated with the drawn ota and core and the bias cell, clock generator and
+comparators from their schematics. The model's rows take their parameters from the schematics'
+block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +130,7 @@ corner.
      - 343.8 ns on the schematic; 360.3 ns on the extracted core, missed
      - ss_cold
      - schematic, extracted core
-     - int_settle in both configurations, signoff sim with 1 ns steps
+     - int_settle in both configurations
    * - Loop phase margin (phase_margin)
      - at least 60 deg
      - 86.27 deg on the schematic, 86.45 deg on the extracted core
@@ -171,10 +172,10 @@ corner.
      - 339.1 ns on the schematic; 404.8 ns on the extracted core, missed
      - ss_cold
      - schematic, extracted core
-     - int_settle in both configurations, signoff sim with 1 ns steps
+     - int_settle in both configurations
    * - SNDR, 1.1625 kHz at -1 dBFS (sndr)
      - at least 66 dB
-     - 69.85 dB (70.27 dB at tt)
+     - 69.85 dB (70.28 dB at tt)
      - ss_hot
      - model
      - model_sndr

@@ -725,3 +725,18 @@ wall time, with birca.toml in SIGNOFF PASS and integrator_core.toml in SIGNOFF O
 row and fault item the same as in the run of commit 79cddec. ngspice CPU: 21,086 s and 3,613 s;
 channel_dc 945 s to 973 s a corner, model_agree 1,322 s to 1,392 s, comp_threshold's mismatch
 samples 102 s to 169 s, cs_mismatch 1,893 s. These figures are the README's.
+
+The whole ``.ci/run`` on a fresh clone of commit 85d8548 under ``/tmp/CI/main``, a folder with
+capitals, failed (2,274 s): on birca.toml cs_mismatch and model_agree stopped at every corner
+because ngspice lowercased the compiled sequencer's absolute path in their channel netlists
+(design-review finding R30, ``doc/design_notes.rst``); integrator_core.toml ended in SIGNOFF
+OPEN. After the fix, the whole ``.ci/run`` on a fresh clone of commit 93a2bf9 in the same folder
+passed in 2,223 s of wall time, with birca.toml in SIGNOFF PASS (19 of 19 rows, 3 of 3 faults)
+and integrator_core.toml in SIGNOFF OPEN. Its settling figures, read with 1 ns steps: 305.98 ns to
+343.83 ns on the schematic and 321.86 ns to 360.31 ns on the extracted core (352.88 ns at ss_hot),
+and the first cyclic steps 139.88 ns to 339.13 ns and 178.65 ns to 404.85 ns. Every other row's
+worst figure is the same as in the run of commit a6ecb28. The runs took less CPU than before on
+the same decks: ngspice CPU 11,679 s and 2,620 s, channel_dc 551 s to 563 s a corner,
+model_agree 624 s to 645 s, comp_threshold's mismatch samples 55 s to 97 s, cs_mismatch 1,101 s,
+int_settle on the extraction 276 s to 285 s. Nothing else ran on the machine during it. These
+figures are the README's.

@@ -53,10 +53,11 @@ as extracted only once every cell of its bench is drawn, and the rows themselves
 `signoff/pending` with that reason. The datasheet (`doc/datasheet.rst`) holds the same table
 with the plots.
 
-"CI" is the whole `.ci/run` on a fresh clone of commit a6ecb28 with an empty HOME: it passed in
-3,871 s of wall time on 8 cores, with birca.toml in SIGNOFF PASS (3,857 s) and
-integrator_core.toml in SIGNOFF OPEN (1,061 s), and 21,086 s and 3,613 s of ngspice CPU in their
-runs. Every row's figure is the same as in the CI runs of commits 84cdf5f and 79cddec
+"CI" is the whole `.ci/run` on a fresh clone of commit 93a2bf9 under `/tmp/CI/main` (a folder
+with capitals) with an empty HOME: it passed in 2,223 s of wall time on 8 cores, with birca.toml
+in SIGNOFF PASS (2,215 s) and integrator_core.toml in SIGNOFF OPEN (848 s), and 11,679 s and
+2,620 s of ngspice CPU in their runs. Apart from the settling rows, now read with 1 ns steps,
+every row's worst figure is the same as in the CI runs of commits a6ecb28, 79cddec and 84cdf5f
 (`doc/runs.rst`, Whole CI runs). The commits after it change documents and the texts of open
 items only.
 
@@ -66,9 +67,9 @@ items only.
 | transfer_error | 0.333 LSB (0 at tt, ss_cold and ff_cold) | at most 4 LSB | ss_hot | schematic | CI, channel_dc |
 | power | 89.6 uW on transistors (56.7 uW to 111.0 uW over the corners), 110.5 uW with the sequencer's 20.9 uW from the flow | at most 120 uW | tt | schematic, flow | CI, channel_dc and logic_flow |
 | ota_gain | 71.07 dB on the schematic, 71.07 dB on the extracted ota | at least 66 dB | ss_hot | schematic, extracted ota | CI, ota_ac in both configurations |
-| settling | 343.8 ns (306.0 ns to 343.8 ns) | at most 350 ns | ss_cold | schematic | signoff sim of int_settle at each corner, commit of the 1 ns step |
-| core_settling | 360.3 ns at ss_cold and 352.9 ns at ss_hot, open after three attempts; tt and ff_cold not rerun | at most 350 ns | ss_cold | extracted core | signoff sim of int_settle, integrator_core.toml |
-| cyclic_settling (project row) | 339.1 ns on the schematic (139.9 ns to 339.1 ns); 404.8 ns on the extracted core at ss_cold, open | at most 350 ns | ss_cold | schematic, extracted core | signoff sim of int_settle in both configurations |
+| settling | 343.8 ns (306.0 ns to 343.8 ns) | at most 350 ns | ss_cold | schematic | CI, int_settle |
+| core_settling | 360.3 ns (321.9 ns at ff_cold, 336.6 ns at tt, 352.9 ns at ss_hot), open after three attempts | at most 350 ns | ss_cold | extracted core | CI, int_settle in integrator_core.toml |
+| cyclic_settling (project row) | 339.1 ns on the schematic (139.9 ns to 339.1 ns); 404.8 ns on the extracted core (178.6 ns to 404.8 ns), open | at most 350 ns | ss_cold | schematic, extracted core | CI, int_settle in both configurations |
 | phase_margin | 86.27 deg on the schematic, 86.45 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
 | cm_phase_margin | 78.19 deg on the schematic, 82.69 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, int_loop in both configurations |
 | booster_phase_margin (project row) | 82.71 deg on the schematic, 83.39 deg on the extracted core | at least 60 deg | ff_cold | schematic, extracted core | CI, ota_loops in both configurations |
