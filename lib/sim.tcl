@@ -55,13 +55,14 @@ proc sim::channel_files {root dir} {
     set fill [list {$ROOT/build/rtl/sequencer.vvp} sequencer.vvp \
         {$ROOT/spice/channel.spice} channel.spice \
         {$ROOT/benches/channel_fixture.spice} channel_fixture.spice]
-    foreach path {spice/channel.spice benches/channel_fixture.spice} {
-        sim::write [file join $dir [file tail $path]] [string map $fill [sim::read [file join $root $path]]]
+    set texts [dict create]
+    foreach path {spice/channel.spice benches/channel_fixture.spice benches/channel_dc.sp} {
+        set text [string map $fill [sim::read [file join $root $path]]]
+        if {[string first {$ROOT} $text] >= 0} { error "a project path is left in $path" }
+        dict set texts [file tail $path] $text
     }
-    set stimulus [string map $fill [sim::read [file join $root benches channel_dc.sp]]]
-    foreach text [list $stimulus [sim::read [file join $dir channel.spice]] \
-            [sim::read [file join $dir channel_fixture.spice]]] {
-        if {[string first {$ROOT} $text] >= 0} { error "a project path is left in the channel files" }
+    foreach name {channel.spice channel_fixture.spice} {
+        sim::write [file join $dir $name] [dict get $texts $name]
     }
-    return [join [lrange [split $stimulus \n] 1 end] \n]
+    return [join [lrange [split [dict get $texts channel_dc.sp] \n] 1 end] \n]
 }
