@@ -738,5 +738,10 @@ and the first cyclic steps 139.88 ns to 339.13 ns and 178.65 ns to 404.85 ns. Ev
 worst figure is the same as in the run of commit a6ecb28. The runs took less CPU than before on
 the same decks: ngspice CPU 11,679 s and 2,620 s, channel_dc 551 s to 563 s a corner,
 model_agree 624 s to 645 s, comp_threshold's mismatch samples 55 s to 97 s, cs_mismatch 1,101 s,
-int_settle on the extraction 276 s to 285 s. Nothing else ran on the machine during it. These
+int_settle on the extraction 276 s to 285 s. Nothing else ran on the machine during it.
+
+The whole ``.ci/run`` on a fresh clone of commit ecf04cd, in the same folder, passed in 2,197 s
+of wall time with the same verdicts and every row's figure the same as in the run of commit
+93a2bf9 (its channel files are byte-identical to that run's). ngspice CPU: 11,616 s and 2,505 s,
+channel_dc 514 s to 533 s a corner, model_agree 655 s to 679 s, cs_mismatch 1,028 s. These
 figures are the README's.
