@@ -708,12 +708,12 @@ printing the sensor's error against the end of the phase, gave the diagnosis. Th
 decays with 49.1 ns, that is 20 kOhm with 2.46 pF: its 2 pF, Cu with 326 fF at cap wcs, and
 about 130 fF more. With all extracted wiring capacitance of the input-side plates IAL and IBL
 (41 fF each) deleted, the flip case read 342.0 ns against 354.2 ns and the level step to -1,
-read against its own band, 10.8 ns less; deleting the wiring of INP and INN instead gave 351.0 ns, and doubling the
-input gates 352.9 ns. In the copy of attempt 2 below, the virtual grounds stayed 91 mV to
-133 mV apart from 6 ns to 30 ns into the phase and 31 mV apart at 50 ns while the ota slewed its
-step; while they are apart the input capacitor draws less from the sensor, which must give that
-charge later. The attempts, each
-read on the flip case and the level step to -1 with the flip's band:
+read against its own band, 10.8 ns less; deleting the wiring of INP and INN instead gave 351.0
+ns, and doubling the input gates 352.9 ns. In the copy of attempt 2 below, the virtual grounds
+stayed 91 mV to 133 mV apart from 6 ns to 30 ns into the phase and 31 mV apart at 50 ns while
+the ota slewed its step; while they are apart the input capacitor draws less from the sensor,
+which must give that charge later. The attempts, each read on the flip case and the level step
+to -1 with the flip's band:
 
 1. Layout: the tracks of IAL, IBL, INP and INN with two empty tracks on each side and their
    trunks 3 um from the next. IAL fell from 41.3 fF to 36.7 fF, part of the coupling moving to
