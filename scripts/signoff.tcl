@@ -2,8 +2,10 @@
 # signoff run, whole, on each configuration in signoff/, side by side, with their wall times
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
+source [file join $root lib verdict.tcl]
 cd $root
 file mkdir build/logs
+file delete build/logs/verdicts.txt
 
 # Logs of the simulations in a run folder: a deck's run.log beside its run.sp, and a command
 # bench's command.log
@@ -63,16 +65,27 @@ foreach config [lsort [glob signoff/*.toml]] {
 }
 while {[dict size $ends] < [dict size $starts]} { vwait ends }
 
-# each log in turn, with its wall time
+# each log in turn, with its wall time, and then every verdict with what failed under it, last,
+# where the tail of a long CI log still shows it
 set failed 0
+set verdicts {}
 foreach config [dict keys $starts] {
     lassign [dict get $starts $config] start log
     set handle [open $log]
-    puts -nonewline [read $handle]
+    set text [read $handle]
     close $handle
+    puts -nonewline $text
     puts "ngspice CPU seconds of each run of $config:"
     cpu_table $config
     puts "wall time of signoff run $config: [expr {[dict get $ends $config] - $start}] s, beside the other configurations"
-    if {[dict get $statuses $config]} { set failed 1 }
+    set status [dict get $statuses $config]
+    lappend verdicts {*}[verdict::summary $config $text $status]
+    if {$status} { set failed 1 }
 }
+# .ci/run prints build/logs/verdicts.txt again after the open items
+set handle [open build/logs/verdicts.txt w]
+puts $handle [join $verdicts \n]
+close $handle
+puts "\nVerdicts:"
+puts [join $verdicts \n]
 exit $failed
