@@ -691,13 +691,23 @@ ngspice lowercases the netlist. The deck benches passed, as signoff copies that 
 run folder. ``sim::channel_files`` now does the same for the command benches: it copies the file
 beside the channel files and names it relatively.
 
+**The project's CI failed where the same tree passed here.** Its run of commit 1642d02 ended
+with exit 2 after 2,376 s, from make's signoff target. The end of its log, all of it that could
+be read, showed integrator_core.toml in SIGNOFF OPEN and the open items, but not the verdict of
+birca.toml. Two whole ``.ci/run`` runs of the same commit here passed (rc 0, birca.toml SIGNOFF
+PASS with the same figures as before): a fresh clone in ``/tmp/CI/main`` (2,349 s), and one in
+``/tmp/Ci2/Birca`` with TERM and LANG unset and a long TMPDIR (2,359 s). The cause is not known.
+``scripts/signoff.tcl`` now ends with each configuration's verdict and every check and item that
+failed off the pending list (``lib/verdict.tcl``), and ``.ci/run`` prints them again after the
+open items, so that the end of a CI log shows what failed.
+
 **int_settle read its band crossing early with 20 ns steps.** Its transient allowed steps of up
 to 20 ns through the settling tail, so the waveform there was coarse and the band's crossing
 was read early: on the extracted core at ss_cold the worst counting case read 346.2 ns with
 20 ns steps (CI run of commit a6ecb28), and the flip case alone reads 354.2 ns with 1 ns steps
-and 354.19 ns with a 1 ns step cap on the .tran line. The bench now puts a breakpoint every 1 ns from
-40 ns before the measured phase to its end. A copy with 0.5 ns read the same figures within
-0.05 ns at ss_cold (360.3 ns for the level step to -1, 404.8 ns for the cyclic step with
+and 354.19 ns with a 1 ns step cap on the .tran line. The bench now puts a breakpoint every
+1 ns from 40 ns before the measured phase to its end. A copy with 0.5 ns read the same figures
+within 0.05 ns at ss_cold (360.3 ns for the level step to -1, 404.8 ns for the cyclic step with
 d = +1). With the corrected step the extracted core misses 350 ns at ss_cold (360.3 ns) and at
 ss_hot (352.9 ns), and the schematic holds at 343.8 ns. The tail is the sensor's recovery from
 the flip kick (above); three attempts at a repair follow.

@@ -124,7 +124,8 @@ One conversion at the typical corner, with its input and code:
     make convert VIN=0.2
 
 The tests (measurement code, netlist changes, sequencer reconstruction, then `signoff run` on
-each configuration in `signoff/`):
+each configuration in `signoff/`, ending with each configuration's verdict and what failed under
+it off the open items; `.ci/run` prints those verdicts again after the open items):
 
     make test
 
