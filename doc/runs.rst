@@ -743,5 +743,14 @@ int_settle on the extraction 276 s to 285 s. Nothing else ran on the machine dur
 The whole ``.ci/run`` on a fresh clone of commit ecf04cd, in the same folder, passed in 2,197 s
 of wall time with the same verdicts and every row's figure the same as in the run of commit
 93a2bf9 (its channel files are byte-identical to that run's). ngspice CPU: 11,616 s and 2,505 s,
-channel_dc 514 s to 533 s a corner, model_agree 655 s to 679 s, cs_mismatch 1,028 s. These
-figures are the README's.
+channel_dc 514 s to 533 s a corner, model_agree 655 s to 679 s, cs_mismatch 1,028 s.
+
+The project's own CI failed on commit 1642d02 (exit 2 after 2,376 s, from make's signoff target;
+the end of its log showed integrator_core.toml in SIGNOFF OPEN, not the verdict of birca.toml).
+Here the whole ``.ci/run`` on fresh clones of the same commit passed twice: in ``/tmp/CI/main``
+in 2,349 s, and in ``/tmp/Ci2/Birca`` with TERM and LANG unset and a long TMPDIR in 2,359 s,
+each with birca.toml in SIGNOFF PASS and every row's figure as in the run of commit ecf04cd
+(``doc/design_notes.rst``). The whole ``.ci/run`` on a fresh clone of commit 725f1f9, which ends
+with the verdicts, in ``/tmp/CI/main`` with TERM unset, passed in 2,323 s of wall time with the
+same verdicts and figures. ngspice CPU: 12,229 s and 2,790 s, channel_dc 555 s to 583 s a
+corner, model_agree 665 s to 704 s, cs_mismatch 1,130 s. These figures are the README's.
