@@ -83,9 +83,9 @@ foreach config [dict keys $starts] {
     if {$status} { set failed 1 }
 }
 # .ci/run prints build/logs/verdicts.txt again after the open items
+set summary [join $verdicts \n]
 set handle [open build/logs/verdicts.txt w]
-puts $handle [join $verdicts \n]
+puts $handle $summary
 close $handle
-puts "\nVerdicts:"
-puts [join $verdicts \n]
+puts "\nVerdicts:\n$summary"
 exit $failed

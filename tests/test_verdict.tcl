@@ -1,4 +1,5 @@
 # The verdict lines that scripts/signoff.tcl prints last, read from signoff logs in tests/cases
+source [file join [file dirname [file normalize [info script]]] .. lib sim.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib verdict.tcl]
 
 proc case_log {name} { sim::read [file join $::here cases $name.log] }
