@@ -753,4 +753,9 @@ each with birca.toml in SIGNOFF PASS and every row's figure as in the run of com
 (``doc/design_notes.rst``). The whole ``.ci/run`` on a fresh clone of commit 725f1f9, which ends
 with the verdicts, in ``/tmp/CI/main`` with TERM unset, passed in 2,323 s of wall time with the
 same verdicts and figures. ngspice CPU: 12,229 s and 2,790 s, channel_dc 555 s to 583 s a
-corner, model_agree 665 s to 704 s, cs_mismatch 1,130 s. These figures are the README's.
+corner, model_agree 665 s to 704 s, cs_mismatch 1,130 s.
+
+The whole ``.ci/run`` on a fresh clone of commit a0fa9ca (the verdict lines joined once, the
+verdict test sourcing its own helpers), in ``/tmp/CI/main``, passed in 2,096 s of wall time with
+the same verdicts and figures. ngspice CPU: 11,001 s and 2,305 s. These figures are the
+README's.

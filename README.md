@@ -53,13 +53,13 @@ as extracted only once every cell of its bench is drawn, and the rows themselves
 `signoff/pending` with that reason. The datasheet (`doc/datasheet.rst`) holds the same table
 with the plots.
 
-"CI" is the whole `.ci/run` on a fresh clone of commit 725f1f9 under `/tmp/CI/main` (a folder
-with capitals) with an empty HOME and TERM unset: it passed in 2,323 s of wall time on 8 cores,
-with birca.toml in SIGNOFF PASS (2,313 s) and integrator_core.toml in SIGNOFF OPEN (917 s), and
-12,229 s and 2,790 s of ngspice CPU in their runs. Every row's figure is the same as in the CI
-runs of commits ecf04cd and 93a2bf9, and apart from the settling rows, now read with 1 ns steps,
-the same as in the CI runs of commits a6ecb28, 79cddec and 84cdf5f (`doc/runs.rst`, Whole CI
-runs). The commits after it change documents only.
+"CI" is the whole `.ci/run` on a fresh clone of commit a0fa9ca under `/tmp/CI/main` (a folder
+with capitals) with an empty HOME: it passed in 2,096 s of wall time on 8 cores, with birca.toml
+in SIGNOFF PASS (2,088 s) and integrator_core.toml in SIGNOFF OPEN (757 s), and 11,001 s and
+2,305 s of ngspice CPU in their runs. Every row's figure is the same as in the CI runs of
+commits 725f1f9, ecf04cd and 93a2bf9, and apart from the settling rows, now read with 1 ns
+steps, the same as in the CI runs of commits a6ecb28, 79cddec and 84cdf5f (`doc/runs.rst`,
+Whole CI runs). The commits after it change documents only.
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
